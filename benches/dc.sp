@@ -1,0 +1,48 @@
+* FLATS DC transfer and analog power, whole modulator
+.include spice/flats_dac.spice
+.include spice/flats_int1.spice
+.include spice/flats_int2.spice
+.include spice/flats_quantizer.spice
+.include spice/flats_modulator.spice
+.include benches/modulator_fixture.spice
+
+* SUPPLIES
+vvdda vdda_s 0 {vdd}
+vvddd vddd_s 0 {vddd}
+
+* INPUT
+* differential 0.6 V * xin about 0.9 V
+vinp inp_s 0 {0.9 + 0.3*xin}
+vinn inn_s 0 {0.9 - 0.3*xin}
+vlevel_xin level_xin 0 {xin}
+
+* RESET
+* released in the first cycle; the 16 start-up cycles follow
+vrst_n rst_n_s 0 pwl(0 0 10n 0 10.1n {vddd})
+
+.control
+set num_threads=1
+save v(d0) v(d1) v(d2) v(vddd) v(level_vdd) v(level_xin) v(vdda) v(vrefp) v(vrefn) v(vcm) v(vcmi) v(ibias)
++ i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) i(vvcmi) i(ibias)
+tran 1n 3.607u
+
+* MEAN CODE OVER CYCLES 16 TO 144
+* D is registered once a cycle, so the time average over whole cycles is the mean code
+let dcode = (v(d0) + 2*v(d1) + 4*v(d2)) / v(vddd)
+meas tran mean_code avg dcode from=407n to=3607n
+let x_out = (2*mean_code - 7)/7
+let xin = v(level_xin)[0]
+let err_pct = abs(x_out - xin)*100
+
+* POWER FROM VDDA, THE REFERENCES AND IBIAS
+let p_vdda = -v(vdda)*i(vvdda)
+let p_refs = -v(vrefp)*i(vvrefp) - v(vrefn)*i(vvrefn) - v(vcm)*i(vvcm) - v(vcmi)*i(vvcmi)
+let p_bias = v(ibias)*(20u + (v(level_vdd) - v(ibias))/1meg)
+let p_pins = p_vdda + p_refs + p_bias
+meas tran power_w avg p_pins from=407n to=3607n
+meas tran vdda_w avg p_vdda from=407n to=3607n
+let power_mw = power_w*1000
+let vdda_mw = vdda_w*1000
+print mean_code x_out err_pct power_mw vdda_mw
+.endc
+.end

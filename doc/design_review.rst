@@ -1,0 +1,113 @@
+FLATS design review
+===================
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each
+finding below was worked as a concrete failing case, the plan was fixed, and the last column names the run
+that covers it now. Rows marked *pending* have no run yet and stand in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Counting the ones and then rotating puts the DWA selections 5 to 6 ns after the decision at
+       ss_n40C_1v60, against 2.5 ns, and int1 loses the time it needs to settle to 0.2%.
+     - blocks the design
+     - The thermometer code itself is rotated by a registered one-hot pointer (one AND-OR level).
+       Count, D and the next pointer are off the path. p2d moved to 3.5 ns.
+     - ``dc`` and ``overload`` through d_cosim with bridge delays from the slow Liberty.
+       ``flow_setup_slack`` is pending until the flow exists.
+   * - R2
+     - At ss, 1.62 V, -40 C a CMOS switch at mid-supply does not turn on (NMOS Vt near 0.95 V with
+       0.9 V of source bias).
+     - blocks the design
+     - Bootstrapped NMOS switches on the input, x1 and x2. LVT devices at the fixed nodes, PMOS at
+       vrefp and vcm. Rule: Vgs - Vt(Vsb) of at least 0.3 V on signal nodes and 0.1 V on fixed nodes.
+     - ``switch`` bench (on-resistance from 0.45 to 1.35 V at ss_cold, project row ``switch_ron``).
+       The operating-point headroom report is pending.
+   * - R3
+     - Resetting the summing node on p2 at 0.5 ns, while the comparators are still deciding, pushes
+       the comparator nearest y towards mid-code.
+     - blocks correct quantization
+     - Both plates of C0, C1 and C2 are reset to vcm on p2d (3.5 ns), after the latches captured.
+     - ``quantizer_step`` bench at tt and ss_cold.
+   * - R4
+     - A reset across Ci drags the OTA input to the output common mode, the tail leaves saturation at
+       ss_cold, and about 4 cycles are lost after release. int2 had no reset.
+     - costs start-up margin
+     - Differential reset in both integrators: summing nodes shorted together, outputs shorted
+       together, driven from RST_N.
+     - ``startup`` bench (supply ramp, and a 3-cycle reset mid-run at x = -0.5).
+   * - R5
+     - With beta near 0.8 in the hold phase, 45 deg in p2 becomes about 24 deg in p1.
+     - costs margin
+     - Phase margin of at least 45 deg in both phases, common-mode loops included.
+     - ``stab`` bench, rows ``stability_int1``, ``stability_int2`` and ``stability_cm``.
+   * - R6
+     - The SQNR reserve was overstated. At b = 2, Cp = 0.4 Ci and A0 = 26 dB the peak is 63.6 dB.
+     - costs sndr_peak
+     - b1 = b2 = 1, leak floor 1 - a of at most 0.054 in each integrator at every corner, int2 sized
+       for its own load.
+     - ``leak`` bench, a and b of each integrator at every corner against the floor (project rows
+       ``leak_int1`` and ``leak_int2``). ``sndr_peak`` is pending until the model exists.
+   * - R7
+     - With b = 1 and the comparators' own input capacitance, gs is 0.15 to 0.21 and 5 mV of offset
+       is 0.14 to 0.19 LSB at the summing node.
+     - costs sndr_peak
+     - Offset sigma of at most 0.1 LSB at the summing node, gs counting the comparator inputs, C1
+       off x1 during p2.
+     - ``comparator_offset`` bench (seeded mismatch, project row ``comparator_offset``).
+   * - R8
+     - "250 MHz" for int1 missed every reading of the settling budget but the loop-crossover one.
+     - costs settling at ss
+     - Budget written as loop crossover of at least 190 MHz at 45 deg, or 110 MHz at 65 deg.
+     - ``settle`` bench on the schematic. The extracted run is pending until int1 is drawn.
+   * - R9
+     - With Cs = Cps = 0 the specification's leak formula still gives a below 1, so the OTA input
+       capacitance is counted as switched.
+     - costs margin
+     - a = ((A0+1)Ci + Cpi)/D, b = A0 Cs/D, D = (A0+1)Ci + Cs + Cps + Cpi. Block runs report Cpi and
+       Cps apart.
+     - ``tools/leak.py`` and its tests (Cs = 0 gives a = 1, Cpi = 0 gives the specification's form).
+   * - R10
+     - Start-up runs were not counted and a separate agreement bench repeated every dc run.
+     - costs CI time
+     - dc also runs the model (from the model's first build), start-up counted, one ngspice start per
+       characterisation.
+     - CPU seconds a cycle and an ngspice start, measured on the first whole deck (README).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - RST_N released or DWA_EN changed within the flops' skew at p1's edge leaves the one-hot
+       pointer all zero (the DAC gives -FS for ever) or two-hot (a code of 3 selects 6 units).
+     - blocks the design after a badly timed reset
+     - RST_N release and DWA_EN are synchronised to the pointer's clock, and a pointer that is not
+       exactly one-hot is replaced by position 0 on the next edge.
+     - DWA recovery testbench from all-zero and two-hot states, and with RST_N and DWA_EN changing
+       at the clock edge (``make unit``).
+   * - S2
+     - OTA1's random offset enters the DC error as Vos (Cs + Cps)/Cs, and the corner runs have no
+       mismatch, so 8 mV of offset (1.6% of FS) would pass ``dc_transfer``.
+     - costs dc_transfer
+     - OTA1's input pair is sized for offset, and the worst input-referred offset from a seeded
+       mismatch run is added to ``dc.err_pct`` in the unfavourable direction.
+     - ``ota_offset`` bench and the ``dc`` figure.

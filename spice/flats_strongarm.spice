@@ -1,0 +1,73 @@
+.subckt flats_strongarm inp inn refp refn strb nbias outp outn vdda vssa
+
+* PREAMP
+* The summing node floats while the latch fires, so it sees only this continuous pair, whose gate load does
+* not change at the strobe. Each pair has its own tail so that a common-mode step between y and the taps
+* leaves both transconductances equal.
+xtails ts nbias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailr tr nbias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* weak inversion, so both pairs have the same gm at equal tail current whatever their width
+xinp pl inp ts vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xinn pr inn ts vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+* reference pair crossed and twice the area, as it does not load the summing node
+xrefn pl refn tr vssa sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=6.96 pd=26.32 ps=52.64
+xrefp pr refp tr vssa sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=6.96 pd=26.32 ps=52.64
+* gain near 6, so the latch offset is small at the input
+xrlp vdda pl vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xrlr vdda pr vssa sky130_fd_pr__res_high_po w=0.35 l=100
+
+* LATCH INPUT
+* crossed, because the preamp inverts
+xtail tail strb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlip dl pr tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlin dr pl tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* LATCH
+* 0.3 um channels keep the latch's own mismatch small against the input pairs
+xln ol or dl vssa sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrn or ol dr vssa sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlp ol or vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrp or ol vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* RESET
+xrsol ol strb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsor or strb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsdl dl strb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsdr dr strb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DECOUPLING INVERTERS
+* a latch input loads ol and or by its state, which gave several mV of offset, so an equal inverter
+* sits on each node
+xil_p sl ol vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xil_n sl ol vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xir_p sr or vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xir_n sr or vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SR LATCH
+* NOR pair, set by sl high (inputs above the reference), held while both are low in reset
+xsp1 sp1 sl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2 qb q sp1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1 qb sl vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsn2 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrp1 rp1 sr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp2 q qb rp1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn1 q sr vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrn2 q qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OUTPUT BUFFERS
+xbp outp qb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn outp qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpb outn q vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbnb outn q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE ESTIMATE
+cw_pl pl vssa 2f
+cw_pr pr vssa 2f
+cw_ol ol vssa 1f
+cw_or or vssa 1f
+cw_q q vssa 1f
+cw_sl sl vssa 0.5f
+cw_sr sr vssa 0.5f
+cw_qb qb vssa 1f
+
+.ends flats_strongarm

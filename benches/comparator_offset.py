@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Comparator offset sigma from a fixed-seed mismatch run of flats_strongarm."""
+"""Threshold offset sigma of the seven comparators on their ladder, from a fixed-seed mismatch run."""
 
 import os
 import re
@@ -69,15 +69,19 @@ def sample_header(header, seed):
 def deck(header_path, netlist_path, refs):
     lines = ["* comparator offset", f".include {header_path}", f".include {netlist_path}",
              "vdd vdda 0 {vdd}",
+             "vrefp refp_src 0 1.2",
+             "rrefp refp_src vrefp 10",
+             "vrefn refn_src 0 0.6",
+             "rrefn refn_src vrefn 10",
+             "xladder vrefp vrefn tm3 tm2 tm1 t0 tp1 tp2 tp3 nbias 0 flats_ladder",
              "vstrb strb_src 0 pwl(0 0 2n 0 2.05n {vdd})",
              "rstrb strb_src strb 100"]
+    taps = ["tm3", "tm2", "tm1", "t0", "tp1", "tp2", "tp3"]
     for k, ref in enumerate(refs):
         lines += [f"vd{k} d{k} 0 0",
                   f"eip{k} inp{k} 0 vol='{CM} + v(d{k})/2'",
                   f"ein{k} inn{k} 0 vol='{CM} - v(d{k})/2'",
-                  f"vrp{k} refp{k} 0 {CM + ref / 2}",
-                  f"vrn{k} refn{k} 0 {CM - ref / 2}",
-                  f"x{k} inp{k} inn{k} refp{k} refn{k} strb outp{k} outn{k} vdda 0 flats_strongarm",
+                  f"x{k} inp{k} inn{k} {taps[k]} {taps[6 - k]} strb nbias vrefp outp{k} outn{k} vdda 0 flats_strongarm",
                   f"cl{k}p outp{k} 0 8f",
                   f"cl{k}n outn{k} 0 8f"]
     control = [".control", "set num_threads=1"]

@@ -24,7 +24,7 @@ T_INTEGRATE = 212e-9
 # LOOP BREAKS
 # the differential loop is opened at the OTA inputs, the CM loop at its vcmfb pin
 BREAK = """\
-xota brk_p brk_n {outp} {outn} brk_cm {rest}
+{name} brk_p brk_n {outp} {outn} brk_cm {rest}
 vzp brk_p {inp} dc 0 ac 0 0
 vzn brk_n {inn} dc 0 ac 0 180
 izp 0 brk_p dc 0 ac 0 0
@@ -88,17 +88,22 @@ xint1 inp inn g_inp g_inn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n vrefp vrefn
 """
 
 LOAD = """\
-* SECOND INTEGRATOR AND SUMMER LOAD
+* SECOND INTEGRATOR, SUMMER AND QUANTIZER
 xbsx1p x1p g_x1p p1 p1b vdda vssa flats_bootstrap
 xbsx1n x1n g_x1n p1 p1b vdda vssa flats_bootstrap
 xbsx2p x2p g_x2p p1 p1b vdda vssa flats_bootstrap
 xbsx2n x2n g_x2n p1 p1b vdda vssa flats_bootstrap
 xint2 x1p x1n g_x1p g_x1n x2p x2n vcm vcmi vbp2 vbc p1 p1b p1e p1eb p2 p2b rst rstb vdda vssa flats_int2
-xload x1p x1n x2p x2n g_x1p g_x1n g_x2p g_x2n vcm p2d p2db vdda vssa settle_load
+xsum inp inn x1p x1n x2p x2n ysp ysn g_inp g_inn g_x1p g_x1n g_x2p g_x2n vcm p2d p2db vdda vssa flats_summer
+xq ysp ysn vrefp vrefn strb t0 t1 t2 t3 t4 t5 t6 vdda vssa flats_quantizer
 """
 
 CLOCK = "vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)"
 RESET = f"vrstn rstn_s 0 pwl(0 0 {RESET_END * 1e9:g}n 0 {RESET_END * 1e9 + 0.1:g}n {{vdd}})"
+
+
+# levels above the leaf cells that signoff's netlist supplies
+LEVELS = ("flats_dac.spice", "flats_quantizer.spice")
 
 
 class BenchError(Exception):
@@ -108,12 +113,12 @@ class BenchError(Exception):
 def with_break(path):
     """The integrator's subcircuit with its OTA instance opened for injection."""
     text = re.sub(r"\n\+", " ", path.read_text())
-    pattern = r"(?im)^x\S*[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*\bflats_ota\b.*)$"
+    pattern = r"(?im)^(x\S*)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*\bflats_ota\b.*)$"
     found = list(re.finditer(pattern, text))
     if len(found) != 1:
         raise BenchError(f"{path.name} must hold exactly one flats_ota instance, found {len(found)}")
-    inp, inn, outp, outn, vcmfb, rest = found[0].groups()
-    opened = BREAK.format(inp=inp, inn=inn, outp=outp, outn=outn, vcmfb=vcmfb, rest=rest).rstrip("\n")
+    name, inp, inn, outp, outn, vcmfb, rest = found[0].groups()
+    opened = BREAK.format(name=name, inp=inp, inn=inn, outp=outp, outn=outn, vcmfb=vcmfb, rest=rest).rstrip("\n")
     return text[:found[0].start()] + opened + text[found[0].end():]
 
 
@@ -121,8 +126,8 @@ def circuit(extra, clock=CLOCK, reset=RESET, stimulus=BALANCED, selection=BALANC
     """A deck body: models, cells, both integrators with their loops opened (sources at zero), and the bench."""
     header = header or os.environ["SIGNOFF_HEADER"]
     parts = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    parts += [f'.include "{ROOT / "spice" / name}"' for name in LEVELS]
     parts += [with_break(ROOT / "spice" / name) for name in ("flats_int1.spice", "flats_int2.spice")]
-    parts += [(ROOT / "benches" / "settle_load.spice").read_text()]
     top = SOURCES.format(clock=clock, reset=reset, stimulus=stimulus, selection=selection, vdd="{vdd}", vddd="{vddd}")
     parts += [top, INT1, LOAD if load else "", extra]
     return "\n".join(parts)

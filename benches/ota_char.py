@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import integrator_bench as bench  # noqa: E402
+from leak import integrator as leak  # noqa: E402
 
 # STEPS
 # cycle a: no unit high, input -0.3 V, so x1 rises 0.3 V; cycle b: all units high, input 0, x1 falls 0.6 V;
@@ -103,12 +105,6 @@ def capacitances(folder, voltages):
     return found
 
 
-def leak(a0, ci, cs, cps, cpi):
-    """Pole a and gain b of x[n+1] = a x[n] + b w[n] for an integrator with finite gain and parasitics."""
-    total = (a0 + 1) * ci + cs + cps + cpi
-    return ((a0 + 1) * ci + cpi) / total, a0 * cs / total
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
@@ -137,6 +133,7 @@ def main():
         print(f"{name}_cp_ratio = {(cpi + cps) / ci:.4g}")
         print(f"{name}_leak_a = {a:.5g}")
         print(f"{name}_gain_b = {b:.5g}")
+        print(f"{name}_one_minus_a = {1 - a:.5g}")
     return 0
 
 

@@ -21,7 +21,7 @@ vrst_n rst_n_s 0 pwl(0 0 10n 0 10.1n {vddd})
 .control
 set num_threads=1
 save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
-tran 1n 2401n
+tran 1n 2405n
 
 * INTEGRATOR STATES ONCE A CYCLE
 * sampled 0.3 ns after the clock rises, while both integrators hold their last p2 result

@@ -1,7 +1,7 @@
 * quantizer step: y at each threshold +-2 mV at the summing node, real summer, clock and bootstraps
 .include spice/flats_quantizer.spice
 
-.param gs=0.14 c1=1.9 c2=0.9025
+.param gs=0.125 c1=1.9 c2=0.9025
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -20,7 +20,7 @@ xclock clk rst_n p1 p1b p1e p1eb p2 p2b p2d p2db strb rst rstb vdda 0 flats_cloc
 
 * STIMULUS
 * differential values, changed in the middle of p2 while the summer is off its inputs
-vu ud 0 pwl(0 0.000000 33.8n 0.000000 34.0n -0.750000 58.8n -0.750000 59.0n -0.857200 83.8n -0.857200 84.0n 0.750000 108.8n 0.750000 109.0n -0.171371 133.8n -0.171371 134.0n -0.750000 158.8n -0.750000 159.0n -0.541371 183.8n -0.541371 184.0n 0.750000 208.8n 0.750000 209.0n -0.144343 233.8n -0.144343 234.0n -0.750000 258.8n -0.750000 259.0n -0.514343 283.8n -0.514343 284.0n 0.750000 308.8n 0.750000 309.0n 0.171486 333.8n 0.171486 334.0n -0.750000 358.8n -0.750000 359.0n -0.198514 383.8n -0.198514 384.0n 0.750000 408.8n 0.750000 409.0n 0.198514 433.8n 0.198514 434.0n -0.750000 458.8n -0.750000 459.0n -0.171486 483.8n -0.171486 484.0n 0.750000 508.8n 0.750000 509.0n 0.514343 533.8n 0.514343 534.0n -0.750000 558.8n -0.750000 559.0n 0.144343 583.8n 0.144343 584.0n 0.750000 608.8n 0.750000 609.0n 0.541371 633.8n 0.541371 634.0n -0.750000 658.8n -0.750000 659.0n 0.171371 683.8n 0.171371 684.0n 0.750000 708.8n 0.750000 709.0n 0.857200)
+vu ud 0 pwl(0 0.085714 33.8n 0.085714 34.0n -0.750000 58.8n -0.750000 59.0n -0.855486 83.8n -0.855486 84.0n 0.750000 108.8n 0.750000 109.0n -0.173086 133.8n -0.173086 134.0n -0.750000 158.8n -0.750000 159.0n -0.539657 183.8n -0.539657 184.0n 0.750000 208.8n 0.750000 209.0n -0.146057 233.8n -0.146057 234.0n -0.750000 258.8n -0.750000 259.0n -0.512629 283.8n -0.512629 284.0n 0.750000 308.8n 0.750000 309.0n 0.169771 333.8n 0.169771 334.0n -0.750000 358.8n -0.750000 359.0n -0.196800 383.8n -0.196800 384.0n 0.750000 408.8n 0.750000 409.0n 0.196800 433.8n 0.196800 434.0n -0.750000 458.8n -0.750000 459.0n -0.169771 483.8n -0.169771 484.0n 0.750000 508.8n 0.750000 509.0n 0.512629 533.8n 0.512629 534.0n -0.750000 558.8n -0.750000 559.0n 0.146057 583.8n 0.146057 584.0n 0.750000 608.8n 0.750000 609.0n 0.539657 633.8n 0.539657 634.0n -0.750000 658.8n -0.750000 659.0n 0.173086 683.8n 0.173086 684.0n 0.750000 708.8n 0.750000 709.0n 0.855486)
 vx1 x1d 0 pwl(0 0.000000 33.8n 0.000000 34.0n 0.000000 58.8n 0.000000 59.0n 0.150000 83.8n 0.150000 84.0n 0.000000 108.8n 0.000000 109.0n -0.150000 133.8n -0.150000 134.0n 0.000000 158.8n 0.000000 159.0n 0.150000 183.8n 0.150000 184.0n 0.000000 208.8n 0.000000 209.0n -0.150000 233.8n -0.150000 234.0n 0.000000 258.8n 0.000000 259.0n 0.150000 283.8n 0.150000 284.0n 0.000000 308.8n 0.000000 309.0n -0.150000 333.8n -0.150000 334.0n 0.000000 358.8n 0.000000 359.0n 0.150000 383.8n 0.150000 384.0n 0.000000 408.8n 0.000000 409.0n -0.150000 433.8n -0.150000 434.0n 0.000000 458.8n 0.000000 459.0n 0.150000 483.8n 0.150000 484.0n 0.000000 508.8n 0.000000 509.0n -0.150000 533.8n -0.150000 534.0n 0.000000 558.8n 0.000000 559.0n 0.150000 583.8n 0.150000 584.0n 0.000000 608.8n 0.000000 609.0n -0.150000 633.8n -0.150000 634.0n 0.000000 658.8n 0.000000 659.0n 0.150000 683.8n 0.150000 684.0n 0.000000 708.8n 0.000000 709.0n -0.150000)
 vx2 x2d 0 pwl(0 0.000000 33.8n 0.000000 34.0n 0.000000 58.8n 0.000000 59.0n 0.080000 83.8n 0.080000 84.0n 0.000000 108.8n 0.000000 109.0n -0.080000 133.8n -0.080000 134.0n 0.000000 158.8n 0.000000 159.0n -0.080000 183.8n -0.080000 184.0n 0.000000 208.8n 0.000000 209.0n 0.080000 233.8n 0.080000 234.0n 0.000000 258.8n 0.000000 259.0n 0.080000 283.8n 0.080000 284.0n 0.000000 308.8n 0.000000 309.0n -0.080000 333.8n -0.080000 334.0n 0.000000 358.8n 0.000000 359.0n -0.080000 383.8n -0.080000 384.0n 0.000000 408.8n 0.000000 409.0n 0.080000 433.8n 0.080000 434.0n 0.000000 458.8n 0.000000 459.0n 0.080000 483.8n 0.080000 484.0n 0.000000 508.8n 0.000000 509.0n -0.080000 533.8n -0.080000 534.0n 0.000000 558.8n 0.000000 559.0n -0.080000 583.8n -0.080000 584.0n 0.000000 608.8n 0.000000 609.0n 0.080000 633.8n 0.080000 634.0n 0.000000 658.8n 0.000000 659.0n 0.080000 683.8n 0.080000 684.0n 0.000000 708.8n 0.000000 709.0n -0.080000)
 einp inp_s 0 vol='0.9 + v(ud)/2'
@@ -72,7 +72,7 @@ let ydiffv = v(ysp) - v(ysn)
 let tapd = v(xquant.tap_p3) - v(xquant.tap_m3)
 let kick = 0
 let droop = 0
-compose ytarget values (0.000000) (-0.750000) (-0.500000) (0.750000) (-0.528571) (-0.750000) (-0.328571) (0.750000) (-0.357143) (-0.750000) (-0.157143) (0.750000) (-0.185714) (-0.750000) (0.014286) (0.750000) (-0.014286) (-0.750000) (0.185714) (0.750000) (0.157143) (-0.750000) (0.357143) (0.750000) (0.328571) (-0.750000) (0.528571) (0.750000) (0.500000)
+compose ytarget values (0.085714) (-0.750000) (-0.498286) (0.750000) (-0.530286) (-0.750000) (-0.326857) (0.750000) (-0.358857) (-0.750000) (-0.155429) (0.750000) (-0.187429) (-0.750000) (0.016000) (0.750000) (-0.016000) (-0.750000) (0.187429) (0.750000) (0.155429) (-0.750000) (0.358857) (0.750000) (0.326857) (-0.750000) (0.530286) (0.750000) (0.498286)
 compose kunder values (-1) (-1) (0) (-1) (0) (-1) (1) (-1) (1) (-1) (2) (-1) (2) (-1) (3) (-1) (3) (-1) (4) (-1) (4) (-1) (5) (-1) (5) (-1) (6) (-1) (6)
 compose thr values (-0.514286) (-0.342857) (-0.171429) (0.000000) (0.171429) (0.342857) (0.514286)
 let wrong = 0

@@ -1,4 +1,4 @@
-.subckt flats_strongarm inp inn refp refn strb nbias outp outn vdda vssa
+.subckt flats_strongarm inp inn refp refn strb nbias cascode outp outn vdda vssa
 
 * PREAMP
 * The summing node floats while the latch fires, so it sees only this continuous pair, whose gate load does
@@ -6,21 +6,25 @@
 * leaves both transconductances equal.
 xtails ts nbias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailr tr nbias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* weak inversion, so both pairs have the same gm at equal tail current whatever their width
-xinp pl inp ts vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
-xinn pr inn ts vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
-* reference pair crossed and twice the area, as it does not load the summing node
-xrefn pl refn tr vssa sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=6.96 pd=26.32 ps=52.64
-xrefp pr refp tr vssa sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=6.96 pd=26.32 ps=52.64
-* gain near 6, so the latch offset is small at the input
-xrlp vdda pl vssa sky130_fd_pr__res_high_po w=0.35 l=100
-xrlr vdda pr vssa sky130_fd_pr__res_high_po w=0.35 l=100
+* 12 um2 a device sets most of the offset, and its gate is most of the summing node load
+xinp cl inp ts vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xinn cr inn ts vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+* reference pair crossed and equal to the signal pair, so both have the same gm at any inversion level
+xrefn cl refn tr vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xrefp cr refp tr vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+* The cascode keeps the Miller capacitance of the gain off the summing node. Its gate sits on vrefp, which
+* draws no current here.
+xcasl pl cascode cl vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xcasr pr cascode cr vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+* short loads trade gain for an output that settles within p1
+xrlp vdda pl vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrlr vdda pr vssa sky130_fd_pr__res_high_po w=0.35 l=50
 
 * LATCH INPUT
 * crossed, because the preamp inverts
-xtail tail strb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlip dl pr tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlin dr pl tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail strb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlip dl pr tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlin dr pl tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LATCH
 * 0.3 um channels keep the latch's own mismatch small against the input pairs

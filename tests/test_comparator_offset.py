@@ -101,3 +101,13 @@ def test_sample_header_switches_mismatch_on():
     assert ".option seed=1 " not in text
     with pytest.raises(ValueError):
         offset.sample_header("* no switch\n", 7)
+
+
+def test_deck_wires_each_comparator_to_its_own_taps():
+    refs = offset.thresholds(0.17)
+    text = offset.deck("header.spice", "netlist.spice", refs)
+    # comparator k takes tap k-3 as refp and tap 3-k as refn, so comparator 0 sits at the lowest threshold
+    assert "x0 inp0 inn0 tm3 tp3 strb nbias vrefp outp0 outn0 vdda 0 flats_strongarm" in text
+    assert "x6 inp6 inn6 tp3 tm3 strb nbias vrefp outp6 outn6 vdda 0 flats_strongarm" in text
+    assert "x3 inp3 inn3 t0 t0 " in text
+    assert f"let lo0 = {refs[0] - offset.SPAN_MV * 1e-3}" in text

@@ -1,4 +1,4 @@
-.subckt flats_ladder vrefp vrefn tap_m3 tap_m2 tap_m1 tap_0 tap_p1 tap_p2 tap_p3 nbias vssa gs=0.125
+.subckt flats_ladder vrefp vrefn tap_m3 tap_m2 tap_m1 tap_0 tap_p1 tap_p2 tap_p3 nbias vssa gs=0.121
 
 * SEGMENT LENGTHS
 * The tapped span is 6/7 of gs times the 0.6 V reference span, so each end segment is 3.5/gs - 3
@@ -11,7 +11,7 @@
 .param lend = {((3.5 / gs - 3) * rtap - head) / sheet - 0.247}
 
 * STRING
-* about 11 kOhm in all at gs = 0.125, 54 uA at typical
+* about 11 kOhm in all at gs near 0.12, 54 uA at typical
 xrtop vrefp tap_p3 vssa sky130_fd_pr__res_high_po w={width} l={lend}
 xr32 tap_p3 tap_p2 vssa sky130_fd_pr__res_high_po w={width} l={ltap}
 xr21 tap_p2 tap_p1 vssa sky130_fd_pr__res_high_po w={width} l={ltap}

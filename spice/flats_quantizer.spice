@@ -1,4 +1,4 @@
-.subckt flats_quantizer ysp ysn vrefp vrefn strb t0 t1 t2 t3 t4 t5 t6 vdda vssa gs=0.125
+.subckt flats_quantizer ysp ysn vrefp vrefn strb t0 t1 t2 t3 t4 t5 t6 vdda vssa gs=0.121
 
 * REFERENCE LADDER
 xladder vrefp vrefn tap_m3 tap_m2 tap_m1 tap_0 tap_p1 tap_p2 tap_p3 nbias vssa flats_ladder gs={gs}

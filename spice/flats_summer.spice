@@ -1,8 +1,9 @@
 .subckt flats_summer inp inn x1p x1n x2p x2n ysp ysn g_inp g_inn g_x1p g_x1n g_x2p g_x2n vcm p2d p2db vdda vssa
-+ a1=0.95 a2=0.95 b1=1 b2=1 cu=105f
++ a1=0.9857 a2=0.9812 b1=0.9648 b2=0.9599 cu=105f
 
 * COEFFICIENTS
 * c1 and c2 place both NTF zeros at the integrator leaks, a1 and a2
+* defaults are the tt leaks and gains of the ota_char bench through tools/leak.py (doc/leak_figures.toml)
 .param c1 = {(a1 + a2) / b1}
 .param c2 = {a2 * a2 / (b1 * b2)}
 .param side0 = {sqrt(cu / 2e-15) - 0.15}

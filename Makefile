@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build typ test unit signoff clean
+.PHONY: all build typ test unit signoff plots clean
 
 all: build
 
@@ -31,3 +31,7 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# DATASHEET CURVES
+plots:
+	$(PYTHON) tools/plot_curves.py doc/plots

@@ -292,6 +292,9 @@ def crossing(gains):
 def margin(gains):
     """Crossover frequency, phase margin and low-frequency |T| of a loop gain."""
     phase = unwrap(gains)
+    if abs(phase[0]) > 150 and abs(gains[0][1]) > 1:
+        # regenerative at low frequency: the loop latches, so it has no margin at all
+        return gains[0][0], -180.0, abs(gains[0][1])
     if abs(phase[0]) > 30:
         raise BenchError(f"T has a phase of {phase[0]:.0f} deg at {gains[0][0]:.3g} Hz, so the loop is not negative feedback there")
     frequency, angle = crossing(gains)

@@ -53,6 +53,8 @@ let p1e_fall_ns = (tp1ef3 - tp1f)*1e9
 let period_ns = (tp1f3 - tp1f)*1e9
 print p1e_lead_ns strb_rise_ns p2_rise_ns p2d_rise_ns p2_fall_ns p2d_fall_ns p1_rise_ns p1e_rise_ns p1e_fall_ns period_ns
 
+wrdata phases_wave v(p1) v(p1e) v(p2) v(p2d) v(strb)
+
 * SUPPLY CURRENT
 meas tran ivdd avg i(vdd) from=25n to=75n
 let clock_power_uw = -ivdd*v(vdda)[1]*1e6

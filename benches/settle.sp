@@ -81,5 +81,6 @@ let t_settle_ns = (tin - tp2d)*1e9
 let step_v = vfin - vstart
 echo "step_v = $&step_v"
 echo "t_settle_ns = $&t_settle_ns"
+wrdata settle_wave vd v(p2d)
 .endc
 .end

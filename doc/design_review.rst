@@ -31,14 +31,15 @@ Plan review
      - blocks the design
      - Bootstrapped NMOS switches on the input, x1 and x2. LVT devices at the fixed nodes, PMOS at
        vrefp and vcm. Rule: Vgs - Vt(Vsb) of at least 0.3 V on signal nodes and 0.1 V on fixed nodes.
-     - ``switch`` bench (on-resistance from 0.45 to 1.35 V at ss_cold, project row ``switch_ron``).
-       The operating-point headroom report is pending.
+     - ``switch`` bench (on-resistance from 0.45 to 1.35 V at ss_cold, project row ``switch_ron``),
+       and ``dc_transfer`` at ss_cold. The operating-point headroom report is pending.
    * - R3
      - Resetting the summing node on p2 at 0.5 ns, while the comparators are still deciding, pushes
        the comparator nearest y towards mid-code.
      - blocks correct quantization
      - Both plates of C0, C1 and C2 are reset to vcm on p2d (3.5 ns), after the latches captured.
-     - ``quantizer_step`` bench at tt and ss_cold.
+     - ``quantizer_step`` bench at tt and ss_cold (project row ``quantizer_thresholds``). It is met at tt
+       and misses at ss_cold by 2 decisions, which stands in ``signoff/pending``.
    * - R4
      - A reset across Ci drags the OTA input to the output common mode, the tail leaves saturation at
        ss_cold, and about 4 cycles are lost after release. int2 had no reset.
@@ -64,7 +65,8 @@ Plan review
      - costs sndr_peak
      - Offset sigma of at most 0.1 LSB at the summing node, gs counting the comparator inputs, C1
        off x1 during p2.
-     - ``comparator_offset`` bench (seeded mismatch, project row ``comparator_offset``).
+     - ``comparator_offset`` bench (seeded mismatch, project row ``comparator_offset``). It gives
+       0.139 LSB at tt, which stands in ``signoff/pending``.
    * - R8
      - "250 MHz" for int1 missed every reading of the settling budget but the loop-crossover one.
      - costs settling at ss
@@ -108,6 +110,8 @@ Second review
      - OTA1's random offset enters the DC error as Vos (Cs + Cps)/Cs, and the corner runs have no
        mismatch, so 8 mV of offset (1.6% of FS) would pass ``dc_transfer``.
      - costs dc_transfer
-     - OTA1's input pair is sized for offset, and the worst input-referred offset from a seeded
-       mismatch run is added to ``dc.err_pct`` in the unfavourable direction.
-     - ``ota_offset`` bench and the ``dc`` figure.
+     - OTA1's input pair is sized for an offset budget of 6 mV input-referred, checked by a seeded
+       mismatch run at every corner. Adding the worst value to ``dc.err_pct`` in the unfavourable
+       direction is still open, because dc is a plain deck until the model turns it into a command.
+     - ``ota_offset`` bench (project row ``ota1_offset``, at most 1.0% of FS). The sum with
+       ``dc.err_pct`` is pending.

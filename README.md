@@ -31,7 +31,37 @@ signal transfer function is 1, whatever the leak.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic simulations (junction areas and estimated wire loads, no extracted layout)
+from the full `signoff run signoff/flats.toml` of this revision, bench and corner as named. The model,
+the layout and the logic flow are not built yet, so their rows stand in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| DC transfer, x = -0.5 / +0.5 (% of FS) | <= 1.5 | 0.40 / 0.05 | 0.22 / **1.87** | 0.32 / 0.24 | 0.30 / 0.05 | dc |
+| Analog power (mW) | <= 5, tt | 2.04 | 1.62 | 1.87 | 2.53 | dc |
+| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 2.68 | 3.47 | 3.90 | 3.00 | settle |
+| Overload recovery (cycles) | <= 20 | 7 | 6 | 6 | 7 | overload |
+| Phase margin int1, lower of both phases (deg) | >= 45 | 71.7 | 72.5 | 76.8 | 73.0 | stab |
+| Phase margin int2, lower of both phases (deg) | >= 45 | 73.6 | 75.7 | 80.6 | 72.7 | stab |
+| Phase margin of the CM loops, lowest (deg) | >= 45 | 90.2 | 78.8 | 89.0 | 92.2 | stab |
+| Start-up, ramp and mid-run reset (cycles) | <= 16 | 5 | 7 | 5 | 5 | startup |
+| Peak SNDR, SFDR, model agreement | | not built | | | | model |
+
+Rows of the project's own, from the plan's budgets and its review:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| 1 - a of int1 | <= 0.054 | 0.0143 | 0.0126 | 0.0173 | 0.0174 | ota_char |
+| 1 - a of int2 | <= 0.054 | 0.0188 | 0.0175 | 0.0223 | 0.0220 | ota_char |
+| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.247 | 0.219 | 0.218 | 0.284 | ota_char |
+| Bootstrapped switch resistance, 0.45 to 1.35 V (kohm) | <= 2, ss_cold | | 0.44 | | | switch |
+| Quantizer decisions at thresholds +-2 mV, wrong | 0, tt and ss_cold | 0 | **2** | | | quantizer_step |
+| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | **0.139** | | | | comparator_offset |
+| OTA1 offset, worst of 10 seeds, input-referred (% of FS) | <= 1.0 | 0.85 | 0.72 | 0.81 | **1.11** | ota_offset |
+
+Bold figures miss their limit and are listed in `signoff/pending`. The OTA amplifiers have A0 of 37.0 dB
+(OTA1) and 34.6 dB (OTA2) at tt, and OTA1's gain-bandwidth into its integrating-phase load is 704 MHz
+(`ota_char`).
 
 ## Ports
 
@@ -59,6 +89,17 @@ The project needs these tools on the PATH: ngspice 45, Verilator, Icarus Verilog
 and `signoff`, the sign-off command of this workplace. The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet, are
 listed in `signoff/pending`, which CI prints.
+
+## Simulation cost
+
+The whole modulator holds 669 transistors of the kit and the DWA logic through d_cosim. A
+10-cycle run of the dc deck at tt (ngspice 45 with `rusage all`, one other simulation on the machine)
+took 47.3 s of analysis, so one clock cycle costs 4.7 s of one core, twice the 2.3 s that the plan
+budgets. Each ngspice start costs 18.7 s (0.6 s loading, 13.4 s expanding the kit's subcircuits and
+parameters, 4.7 s parsing), so each characterisation runs its blocks in one start. The whole `signoff run` took 57 minutes of wall time for
+its rows on the 8 cores of this machine, with the eight dc runs of 144 cycles taking about 17 minutes
+each in parallel, and about 5 minutes more for the planted faults. That is over the 30 minutes that CI
+aims at, and a machine with 2 cores would need about four times as long.
 
 ## Repository
 

@@ -65,6 +65,25 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   corner. gs moves about 7% between the capacitor corners while the ladder's span does not, so the
   outer thresholds miss by about 4 mV at ss_cold and ff_hot (2 and 4 wrong decisions). This stays open.
 
+## Whole modulator
+
+- `dc` misses at ss_cold, x = +0.5, with 1.87% of FS (the full `signoff run` of this revision). The
+  other seven points give 0.05 to 0.40%. With the first quantizer the miss was at x = -0.5 (2.83%) and
+  x = +0.5 gave 0.75%, so the error moves with the quantizer, although an error in the quantizer alone
+  should be shaped away at DC. The cause is not found yet. This is the first recorded attempt.
+- The OTA1 offsets of the 10 seeds lean negative at every corner (for example -4.9 to +4.4 mV at tt,
+  seven of ten below -0.6 mV), which points to a systematic part, such as charge injection of the reset
+  switch, on top of the mismatch. At ff_hot the worst is 6.6 mV, 1.11% of FS, over its own 1.0% budget.
+
+## Planted faults
+
+- The first logic fault took out the one-hot repair. Verilator's lint then stopped the build on the
+  unused validity signal, so the fault ended in a build error rather than a failing test. The planted
+  slip is now a one-hot test that forgets the all-zero case, which the recovery testbench catches.
+- The first circuit fault set the OTA mirror length to 5 um. At ss_cold the stab bench then stopped on
+  a common-mode loop that is regenerative at low frequency, which is no catch. The bench now reports
+  such a loop as -180 deg of margin, and the fault is a 2 um mirror.
+
 ## DWA logic and co-simulation
 
 - Icarus 13 returns 1 from `$isunknown` on a concatenation of known bits. The reset test uses

@@ -30,7 +30,7 @@ def columns(path, count):
 
 
 def phases(outdir):
-    time, waves = columns(simulate("phases") / "phases_wave.data", 5)
+    time, waves = columns(simulate("phases") / "phases_wave", 5)
     names = ["p1", "p1e", "p2", "p2d", "strb"]
     window = (time > 25e-9) & (time < 52e-9)
     figure, axes = plt.subplots(len(names), 1, sharex=True, figsize=(6, 4))
@@ -44,7 +44,7 @@ def phases(outdir):
 
 
 def settle(outdir):
-    time, (x1, p2d) = columns(simulate("settle") / "settle_wave.data", 2)
+    time, (x1, p2d) = columns(simulate("settle") / "settle_wave", 2)
     window = (time > 195e-9) & (time < 216e-9)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time[window] * 1e9, x1[window], linewidth=1, label="x1 (differential)")

@@ -6,8 +6,8 @@ channels of an automotive motor-inverter controller. It samples at 40 MS/s with 
 62 dB peak SNDR from -40 to 125 C on 1.62 to 1.98 V.
 
 Each integrator uses a single-stage, uncascoded, PMOS-input symmetrical OTA sized for speed alone. Its
-low DC gain (A0 of about 26 dB) is absorbed into the feedforward coefficients, which are computed from the
-simulated leak a = ((A0+1)Ci + Cpi)/D and gain b = A0 Cs/D of each integrator, with
+low DC gain (37.0 dB for OTA1 and 34.6 dB for OTA2 at tt, against a floor of 26 dB) is absorbed into the
+feedforward coefficients, which are computed by `tools/leak.py` from the simulated leak a = ((A0+1)Ci + Cpi)/D and gain b = A0 Cs/D of each integrator, with
 D = (A0+1)Ci + Cs + Cps + Cpi.
 
 ## Block diagram
@@ -26,8 +26,8 @@ D = (A0+1)Ci + Cs + Cps + Cpi.
 ```
 
 The loop is a cascade of two delaying integrators with input feedforward (CIFF). With
-c1 = (a1 + a2)/b1 and c2 = a2^2/(b1 b2) the noise transfer function is (1 - a1 z^-1)(1 - a2 z^-1) and the
-signal transfer function is 1, whatever the leak.
+c1 = (a1 + a2)/b1 and c2 = a2^2/(b1 b2) the noise transfer function is (1 - a1 z^-1)(1 - a2 z^-1) at the
+corner the coefficients were set for (tt), and the signal transfer function is 1 at every corner.
 
 ## Results
 
@@ -84,6 +84,9 @@ Two commands do all the set-up on a fresh machine:
 - `make typ` builds the DWA logic for co-simulation and simulates the whole modulator at the typical
   corner, printing the DC transfer figures.
 - `make test` runs the project's own tests, then `signoff run` on each configuration in `signoff/`.
+
+`make plots` redraws the PNG curves in `doc/plots` from the phases and settle benches at tt, and
+`tools/make_quantizer_step.py` writes `benches/quantizer_step.sp` from gs and the summer's c1 and c2.
 
 The project needs these tools on the PATH: ngspice 45, Verilator, Icarus Verilog, Python 3 with pytest,
 and `signoff`, the sign-off command of this workplace. The last line of `signoff run` is its verdict,

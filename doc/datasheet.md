@@ -42,13 +42,42 @@ DWA_EN low the pointer stays at position 0 and the DAC uses its units in a fixed
 Times from the falling edge of p1, T = 25 ns, from the `phases` bench at tt (ss_cold and ff_hot in
 brackets).
 
-PHASES_TABLE
+| event | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| p1e falls, ahead of p1 | 0.39 | 0.59 | 0.30 |
+| strb rises | 0.12 | 0.18 | 0.08 |
+| p2 rises | 0.32 | 0.53 | 0.23 |
+| p2d rises | 3.81 | 4.58 | 3.46 |
+| p2 falls | 15.42 | 16.99 | 14.81 |
+| p2d falls | 15.54 | 17.16 | 14.89 |
+| p1 rises | 15.97 | 17.85 | 15.23 |
+
+The clock generator draws 243 uW at tt with its estimated loads. The p2 stretch and the p2d delay are
+RC delays of res_high_po and MIM, so they move less over the corners than inverter chains would, but
+p1 still shrinks to 7.1 ns at ss_cold.
 
 ![Clock phases at tt](plots/phases_tt.png)
 
 ## Performance
 
-PERFORMANCE_TABLE
+Schematic figures from the full `signoff run signoff/flats.toml` of this revision. Bold figures miss
+their limit and stand in `signoff/pending`.
+
+| parameter | condition | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16 | <= 1.5 | 0.40 / 0.05 | 0.22 / **1.87** | 0.32 / 0.24 | 0.30 / 0.05 |
+| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.04 | 1.62 | 1.87 | 2.53 |
+| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 2.68 | 3.47 | 3.90 | 3.00 |
+| Overload recovery (cycles) | after 50 cycles at +-1.25 FS | <= 20 | 7 | 6 | 6 | 7 |
+| Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 5 | 7 | 5 | 5 |
+| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 71.7 / 73.6 | 72.5 / 75.7 | 76.8 / 80.6 | 73.0 / 72.7 |
+| Phase margin, CM loops (deg) | lowest | >= 45 | 90.2 | 78.8 | 89.0 | 92.2 |
+| OTA1 A0 (dB) / OTA2 A0 (dB) | | | 37.0 / 34.6 | 38.1 / 35.3 | 35.3 / 33.1 | 35.3 / 33.3 |
+| OTA1 gain-bandwidth (MHz) | integrating-phase load | | 704 | 775 | 554 | 626 |
+| 1 - a, int1 / int2 | leak | <= 0.054 | 0.014 / 0.019 | 0.013 / 0.017 | 0.017 / 0.022 | 0.017 / 0.022 |
+| OTA1 offset, input-referred (% of FS) | worst of 10 seeds | <= 1.0 | 0.85 | 0.72 | 0.81 | **1.11** |
+| Comparator offset sigma (LSB) | 10 seeds, 7 comparators | <= 0.1 | **0.139** | | | |
+| Peak SNDR, SFDR | model | >= 62 dB, >= 70 dBc | not built | | | |
 
 ![First integrator settling at tt](plots/settle_tt.png)
 

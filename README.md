@@ -47,7 +47,7 @@ the layout and the logic flow are not built yet, so their rows stand in `signoff
 | Start-up, ramp and mid-run reset (cycles) | <= 16 | 5 | 7 | 5 | 5 | startup |
 | Peak SNDR, SFDR, model agreement | | not built | | | | model |
 
-Rows of the project's own, from the plan's budgets and its review:
+Rows of the project's own, from the block budgets and the design review:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -95,14 +95,16 @@ listed in `signoff/pending`, which CI prints.
 
 ## Simulation cost
 
-The whole modulator holds 669 transistors of the kit and the DWA logic through d_cosim. A
-10-cycle run of the dc deck at tt (ngspice 45 with `rusage all`, one other simulation on the machine)
-took 47.3 s of analysis, so one clock cycle costs 4.7 s of one core, twice the 2.3 s that the plan
-budgets. Each ngspice start costs 18.7 s (0.6 s loading, 13.4 s expanding the kit's subcircuits and
-parameters, 4.7 s parsing), so each characterisation runs its blocks in one start. The whole `signoff run` took 57 minutes of wall time for
-its rows on the 8 cores of this machine, with the eight dc runs of 144 cycles taking about 17 minutes
-each in parallel, and about 5 minutes more for the planted faults. That is over the 30 minutes that CI
-aims at, and a machine with 2 cores would need about four times as long.
+The whole modulator holds 669 transistors of the kit and the DWA logic through d_cosim. A 10-cycle run
+of the dc deck at tt (ngspice 45 with `rusage all`, one other simulation on the machine) took 47.3 s of
+analysis, so one clock cycle costs 4.7 s of one core, twice the 2.3 s that the architecture budgets.
+Each ngspice start costs 18.7 s (0.6 s loading, 13.4 s expanding the kit's subcircuits and parameters,
+4.7 s parsing), so each characterisation runs its blocks in one start.
+
+The whole `signoff run` took 57 minutes of wall time for its rows on the 8 cores of this machine, the
+eight dc runs of 144 cycles taking about 17 minutes each in parallel, and 8 minutes more for the planted
+faults. That is over the 30 minutes that CI aims at, and a machine with 2 cores would need about four
+times as long.
 
 ## Repository
 

@@ -21,7 +21,7 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
 ## Clock generator
 
 - The first p1e led p1 by 1.15 ns at tt and 1.7 ns at ss_cold, against 0.3 ns, and p1 was high for
-  only 8.5 ns. The delay inverters had 1 um channels. With 0.3 um the lead is 0.39 ns at tt and 0.59 ns
+  only 8.5 ns. The delay inverters had 1 um channels. With 0.3 um p1e falls 0.39 ns ahead of p1 at tt and 0.59 ns
   at ss_cold (`phases` bench).
 - The stretch RC first ended p2 15.9 ns after p1 fell. The resistor was shortened from 30 um to 20 um,
   which puts the end of p2 at 15.4 ns (tt), 17.0 ns (ss_cold) and 14.8 ns (ff_hot).

@@ -2,13 +2,13 @@
 + vdda vssa vddd vssd
 
 * SEVEN UNITS
-xu0 sel0 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vddd vssd flats_dac_unit
-xu1 sel1 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vddd vssd flats_dac_unit
-xu2 sel2 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vddd vssd flats_dac_unit
-xu3 sel3 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vddd vssd flats_dac_unit
-xu4 sel4 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vddd vssd flats_dac_unit
-xu5 sel5 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vddd vssd flats_dac_unit
-xu6 sel6 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vddd vssd flats_dac_unit
+xu0 sel0 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
+xu1 sel1 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
+xu2 sel2 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
+xu3 sel3 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
+xu4 sel4 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
+xu5 sel5 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
+xu6 sel6 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
 
 * WIRE ESTIMATE
 * top plates run the length of the array

@@ -1,4 +1,4 @@
-.subckt flats_dac_unit sel p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vddd vssd
+.subckt flats_dac_unit sel p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd
 
 * UNIT CAPACITORS
 * 4.85 um square gives 50 fF with the kit's 0.15 um edge; top plate (c0) on the virtual ground side
@@ -7,15 +7,16 @@ xcn topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * INPUT SWITCHES
 * bootstrapped gate, 0.5 V overdrive over the input range at ss_cold
-xinp botp g_inp inp vssd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn botn g_inn inn vssd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp botp g_inp inp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn botn g_inn inn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REFERENCE SWITCHES
+* bodies on the analog supplies, so digital ground bounce does not move their thresholds
 * LVT PMOS at vrefp keeps 0.5 V overdrive at ss_cold, minimum L of the LVT device
-xrpp botp gpp vrefp vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnp botp gnp vrefn vssd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpn botn gpn vrefp vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnn botn gnn vrefn vssd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpp botp gpp vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnp botp gnp vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpn botn gpn vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnn botn gnn vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SELECTION INVERTER
 xsi_p selb sel vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -46,7 +47,7 @@ xd1n gnn selb vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=
 xd2n gnn p2db vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * WIRE ESTIMATE
-cw_botp botp vssd 2f
-cw_botn botn vssd 2f
+cw_botp botp vssa 2f
+cw_botn botn vssa 2f
 
 .ends flats_dac_unit

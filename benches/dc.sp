@@ -20,11 +20,16 @@ vlevel_xin level_xin 0 {xin}
 * released in the first cycle; the 16 start-up cycles follow
 vrst_n rst_n_s 0 pwl(0 0 10n 0 10.1n {vddd})
 
+* KLU for the transient only, because it breaks .noise
+.options klu
+
 .control
 set num_threads=1
-save v(d0) v(d1) v(d2) v(vddd) v(level_vdd) v(level_xin) v(vdda) v(vrefp) v(vrefn) v(vcm) v(vcmi) v(ibias)
+save v(d0) v(d1) v(d2) v(vddd) v(level_vdd) v(level_vddd)
++ v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5) v(xmod.sel6) v(level_xin) v(vdda) v(vrefp) v(vrefn) v(vcm) v(vcmi) v(ibias)
 + i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) i(vvcmi) i(ibias)
-tran 1n 3.607u
+* a latch must never change state inside one time step, so the step is capped
+tran 1n 3.607u 0 0.2n
 
 * MEAN CODE OVER CYCLES 16 TO 144
 * D is registered once a cycle, so the time average over whole cycles is the mean code
@@ -44,5 +49,13 @@ meas tran vdda_w avg p_vdda from=407n to=3607n
 let power_mw = power_w*1000
 let vdda_mw = vdda_w*1000
 print mean_code x_out err_pct power_mw vdda_mw
+
+* D AGAINST THE DAC
+* from the fourth cycle, once the DWA logic is out of its synchronised reset
+let first_cycle = 4
+let last_cycle = 143
+let skip_first = 0
+let skip_last = 0
+source benches/d_against_dac.sp
 .endc
 .end

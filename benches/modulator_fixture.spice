@@ -3,10 +3,14 @@
 
 * LEVELS THE CONTROL BLOCK READS
 vlevel_vdd level_vdd 0 {vdd}
+vlevel_vddd level_vddd 0 {vddd}
 
 * SUPPLY IMPEDANCE
+* each supply and ground has its own return, so logic current does not flow in the analog ground
 rvdda vdda_s vdda 0.5
+rvssa vssa 0 0.5
 rvddd vddd_s vddd 0.5
+rvssd vssd 0 0.5
 
 * REFERENCES
 * the chip's reference block: 20 ohm outputs, no decoupling of the IP's own
@@ -45,4 +49,4 @@ cd1 d1 0 10f
 cd2 d2 0 10f
 
 * MODULATOR
-xmod inp inn vrefp vrefn vcm vcmi ibias clk rst_n dwa_en d0 d1 d2 vdda 0 vddd 0 flats_modulator
+xmod inp inn vrefp vrefn vcm vcmi ibias clk rst_n dwa_en d0 d1 d2 vdda vssa vddd vssd flats_modulator

@@ -11,38 +11,72 @@ vvdda vdda_s 0 {vdd}
 vvddd vddd_s 0 {vddd}
 
 * INPUT
-* xov for 50 cycles, then 0; the step lands in p2, 1 ns edges
-vinp inp_s 0 pwl(0 {0.9 + 0.3*xov} 1256n {0.9 + 0.3*xov} 1257n 0.9)
-vinn inn_s 0 pwl(0 {0.9 - 0.3*xov} 1256n {0.9 - 0.3*xov} 1257n 0.9)
+* A -2 dBFS tone of 41 cycles a period (975.6 kHz) until cycle 51, xov for 50 cycles, then 0.
+* Each change lands in p2, 8 ns after the clock rises, with 1 ns edges.
+vtone_on tone_on 0 pwl(0 1 1282.5n 1 1283.5n 0)
+vover_on over_on 0 pwl(0 0 1282.5n 0 1283.5n 1 2532.5n 1 2533.5n 0)
+vlevel_xov level_xov 0 {xov}
+binp inp_s 0 v = 0.9 + 0.3*(0.794328*sin(2*pi*40e6/41*time)*v(tone_on) + v(level_xov)*v(over_on))
+binn inn_s 0 v = 0.9 - 0.3*(0.794328*sin(2*pi*40e6/41*time)*v(tone_on) + v(level_xov)*v(over_on))
 
 * RESET
 vrst_n rst_n_s 0 pwl(0 0 10n 0 10.1n {vddd})
 
+* KLU for the transient only, because it breaks .noise
+.options klu
+
 .control
 set num_threads=1
-save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
-tran 1n 2405n
+save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(d0) v(d1) v(d2) v(level_vddd)
++ v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5) v(xmod.sel6)
+* a latch must never change state inside one time step, so the step is capped
+tran 1n 3130n 0 0.2n
 
 * INTEGRATOR STATES ONCE A CYCLE
 * sampled 0.3 ns after the clock rises, while both integrators hold their last p2 result
-let limit = 0.477
 let x1v = v(xmod.x1p) - v(xmod.x1n)
 let x2v = v(xmod.x2p) - v(xmod.x2n)
-let last_out = 0
-let cycle = 1
-while cycle <= 46
-  let t_sample = 1.3n + (50 + cycle)*25n
+
+* WINDOWS FROM ONE PERIOD OF THE TONE
+let window_x1_v = 0
+let window_x2_v = 0
+let cycle = 10
+while cycle <= 50
+  let t_sample = 1.3n + cycle*25n
   meas tran x1d find x1v at=$&t_sample
   meas tran x2d find x2v at=$&t_sample
-  if abs(x1d) > limit
+  if abs(x1d) > window_x1_v
+    let window_x1_v = abs(x1d)
+  end
+  if abs(x2d) > window_x2_v
+    let window_x2_v = abs(x2d)
+  end
+  let cycle = cycle + 1
+end
+
+* RECOVERY AFTER 50 CYCLES OF OVERLOAD
+let last_out = 0
+let cycle = 1
+while cycle <= 24
+  let t_sample = 1.3n + (101 + cycle)*25n
+  meas tran x1d find x1v at=$&t_sample
+  meas tran x2d find x2v at=$&t_sample
+  if abs(x1d) > window_x1_v
     let last_out = cycle
   end
-  if abs(x2d) > limit
+  if abs(x2d) > window_x2_v
     let last_out = cycle
   end
   let cycle = cycle + 1
 end
 let recovery_cycles = last_out
-print recovery_cycles
+print window_x1_v window_x2_v recovery_cycles
+
+* D AGAINST THE DAC
+let first_cycle = 4
+let last_cycle = 123
+let skip_first = 0
+let skip_last = 0
+source benches/d_against_dac.sp
 .endc
 .end

@@ -19,10 +19,15 @@ vinn inn_s 0 1.05
 * held low through the ramp, then a 3-cycle reset from cycle 30 to 33
 vrst_n rst_n_s 0 pwl(0 0 100n 0 100.1n {vddd} 756n {vddd} 756.1n 0 831n 0 831.1n {vddd})
 
+* KLU for the transient only, because it breaks .noise
+.options klu
+
 .control
 set num_threads=1
-save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(vcm)
-tran 1n 1432n
+save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(vcm) v(d0) v(d1) v(d2) v(level_vddd)
++ v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5) v(xmod.sel6)
+* a latch must never change state inside one time step, so the step is capped
+tran 1n 1432n 0 0.2n
 
 * OUTPUT COMMON MODES ONCE A CYCLE
 let cm1v = (v(xmod.x1p) + v(xmod.x1n))/2 - v(vcm)
@@ -64,5 +69,13 @@ if reset_cycles > ramp_cycles
   let cycles = reset_cycles
 end
 print ramp_cycles reset_cycles cycles
+
+* D AGAINST THE DAC
+* from the release of the first reset, less the mid-run reset and the synchroniser's cycles after it
+let first_cycle = 8
+let last_cycle = 55
+let skip_first = 30
+let skip_last = 36
+source benches/d_against_dac.sp
 .endc
 .end

@@ -6,11 +6,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build typ test unit signoff plots clean
+.PHONY: all build typ test unit signoff plots clean layout crossings
 
 all: build
 
 include mk/dwa.mk
+include mk/layout.mk
 
 build: dwa-cosim
 
@@ -31,6 +32,11 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# CROSSINGS OF THE RANGES
+# once, outside CI: fast and hot at low supply, and passives against transistors
+crossings: build
+	$(SIGNOFF) run crossings/flats_crossings.toml --out build/crossings
 
 # DATASHEET CURVES
 plots:

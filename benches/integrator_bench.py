@@ -113,7 +113,7 @@ class BenchError(Exception):
 def with_break(path):
     """The integrator's subcircuit with its OTA instance opened for injection."""
     text = re.sub(r"\n\+", " ", path.read_text())
-    pattern = r"(?im)^(x\S*)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*\bflats_ota\b.*)$"
+    pattern = r"(?im)^(x\S*)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*\bflats_ota(?:_core)?\b.*)$"
     found = list(re.finditer(pattern, text))
     if len(found) != 1:
         raise BenchError(f"{path.name} must hold exactly one flats_ota instance, found {len(found)}")

@@ -54,7 +54,7 @@ def one_seed(folder, header, seed):
 .control
 set num_threads=1
 set filetype=ascii
-tran 20p {bench.T_FIRST_HOLD + 0.2e-9:.4g} {bench.T_FIRST_HOLD - 0.2e-9:.4g}
+tran 0.1n {bench.T_FIRST_HOLD + 0.2e-9:.4g} {bench.T_FIRST_HOLD - 0.2e-9:.4g} 0.1n
 write hold.raw
 .endc
 .end
@@ -89,15 +89,37 @@ def plates(folder, names, rows):
     return cs, found["top"] - cs
 
 
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise bench.BenchError("no offset was measured")
+    return max(values, key=abs)
+
+
+def measure(folder, header, workers=4):
+    """OTA offsets of every seed at the summing nodes, and Cs and Cps of int1, at the header's corner."""
+    folder = Path(folder)
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, os.cpu_count() or 1))) as pool:
+        runs = list(pool.map(lambda seed: one_seed(folder, header, seed), SEEDS))
+    offsets = [summing_offset(names, rows, bench.T_FIRST_HOLD) for names, rows in runs]
+    cs, cps = plates(folder, *runs[0])
+    return offsets, cs, cps
+
+
+def seeded_offsets(folder, header=None, workers=4):
+    """Input-referred offsets in volts of the seeded samples at the header's corner, signed as measured,
+    and the worst of them. Raises BenchError when a simulation fails."""
+    header = header if header is not None else Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    offsets, cs, cps = measure(folder, header, workers)
+    values = dict(zip(SEEDS, referred(offsets, cs, cps)))
+    return values, worst_signed(list(values.values()))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    workers = max(1, min(4, os.cpu_count() or 1))
     try:
-        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-            runs = list(pool.map(lambda seed: one_seed(folder, header, seed), SEEDS))
-        offsets = [summing_offset(names, rows, bench.T_FIRST_HOLD) for names, rows in runs]
-        cs, cps = plates(folder, *runs[0])
+        offsets, cs, cps = measure(folder, header, int(os.environ.get("OTA_OFFSET_WORKERS", "4")))
         worst_mv, percent = summary(offsets, cs, cps)
     except bench.BenchError as error:
         print(f"ota_offset: {error}", file=sys.stderr)

@@ -115,3 +115,65 @@ Second review
        direction is still open, because dc is a plain deck until the model turns it into a command.
      - ``ota_offset`` bench (project row ``ota1_offset``, at most 1.0% of FS). The sum with
        ``dc.err_pct`` is pending.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - With a 1 ns maximum step a latched comparator changed state inside one time step as p2 fell at
+       ss_cold, so D and the pointer disagreed with the DAC in 3 to 5 cycles of 144 and ``dc`` missed
+       by 1.87% of FS.
+     - blocks dc_transfer
+     - Every whole-modulator deck runs KLU with a capped time step, chosen by a convergence check
+       against a step half as long (design notes). Each counts the cycles in which D differs from the
+       units selected during p2d.
+     - Project rows ``dc_dac_agreement``, ``overload_dac_agreement`` and ``startup_dac_agreement``
+       (0 at every corner); the convergence table in the design notes.
+   * - R12
+     - The overload window was the input's -2 dBFS amplitude (0.477 V), about three times the range
+       that the integrators reach in operation.
+     - loosens overload_recovery
+     - Each integrator's window is its own largest state over one period of a -2 dBFS tone (41
+       cycles, 975.6 kHz), run in the same deck before the 50 overload cycles.
+     - ``overload`` prints ``window_x1_v``, ``window_x2_v`` and ``recovery_cycles``
+       (row ``overload_recovery``).
+   * - R13
+     - Preamplifier gates made half of the summing node, so gs moved with the MIM corner while the
+       ladder did not, and 2.9 mV of offset sigma was 0.139 LSB.
+     - costs quantizer_thresholds and comparator_offset
+     - Each ladder tap reaches its comparators through a capacitive divider that copies the summing
+       node's division at 2/7 scale, so the thresholds follow gs. C0 is 280 fF, and the preamplifier
+       pairs are 24 um2 with 70 um loads.
+     - ``quantizer_step`` at tt, ss_cold and ff_hot (row ``quantizer_thresholds``);
+       ``comparator_offset`` (row ``comparator_offset``).
+   * - R14
+     - The cost of a cycle was measured on a busy machine.
+     - wrong budget figures
+     - A cycle is the difference of a 10-cycle and a 40-cycle run; the README's cost table comes
+       from the clean-clone CI run.
+     - README, "Simulation cost".
+   * - R15
+     - The DAC unit's analog switches had their bodies on VSSD and VDDD.
+     - costs accuracy in the chip
+     - Bodies of every analog switch on VSSA and VDDA; only the selection gates stay on VDDD and VSSD.
+       The whole-modulator fixture gives VSSA, VSSD, VDDA and VDDD each their own 0.5 ohm.
+     - ``dc`` and ``settle`` with separate analog and digital supplies; LVS of the drawn ``flats_int1``.
+   * - R16
+     - OTA1's offsets leaned negative at every corner, and the worst seed at ff_hot was 1.11% of FS,
+       not counted in ``dc.err_pct``.
+     - costs dc_transfer
+     - Runs without mismatch read below 0.01 mV, so there is no systematic part; the lean was in the
+       draws. The reset left the summing nodes' common mode floating, which put the input pair near
+       triode at ff_hot; each summing node now resets to VCMI. The pair is 480/0.18 and the mirrors
+       60/1 and 90/1 for the random part.
+     - ``ota_offset`` (row ``ota1_offset``) and ``dc``, which adds the worst seeded offset of its
+       corner to its error.

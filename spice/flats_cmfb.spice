@@ -1,4 +1,4 @@
-.subckt flats_cmfb outp outn vcmfb vcm vbc p1 p1b p2 p2b vdda vssa
+.subckt flats_cmfb_core outp outn vcmfb vcm vbc p1 p1b p2 p2b vdda vssa
 
 * SENSE CAPACITORS
 * top plate (c0) on vcmfb, the high-impedance side
@@ -47,6 +47,12 @@ xsbnoutn obn p1 outn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xsbnoutp obn p1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbnfbn fbn p1 vcmfb vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbnfbp fbn p1b vcmfb vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends flats_cmfb_core
+
+* SCHEMATIC CMFB WITH ITS WIRE ESTIMATE
+.subckt flats_cmfb outp outn vcmfb vcm vbc p1 p1b p2 p2b vdda vssa
+xcore outp outn vcmfb vcm vbc p1 p1b p2 p2b vdda vssa flats_cmfb_core
 
 * WIRE ESTIMATE
 cw_vcmfb vcmfb vssa 3f

@@ -10,9 +10,4 @@ xu4 sel4 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd 
 xu5 sel5 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
 xu6 sel6 p2d p2db topp topn inp inn g_inp g_inn vrefp vrefn vdda vssa vddd vssd flats_dac_unit
 
-* WIRE ESTIMATE
-* top plates run the length of the array
-cw_topp topp vssa 6f
-cw_topn topn vssa 6f
-
 .ends flats_dac

@@ -46,8 +46,4 @@ xd2p gnn p2db d_p vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xd1n gnn selb vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xd2n gnn p2db vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* WIRE ESTIMATE
-cw_botp botp vssa 2f
-cw_botn botn vssa 2f
-
 .ends flats_dac_unit

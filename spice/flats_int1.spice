@@ -35,24 +35,17 @@ xcin5 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcin6 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * RESET
-* differential: summing nodes together, outputs together, so the common mode stays where the CMFB holds it
-xrs sump rst sumn vcmi sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* each summing node to vcmi, so the OTA leaves the reset at its input common mode and not in a
+* common-mode transient; outputs together, so their common mode stays where the CMFB holds it
+xrsp sump rst vcmi vcmi sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsn sumn rst vcmi vcmi sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xron outp rst outn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrop outp rstb outn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AMPLIFIER
-xota sump sumn outp outn vcmfb vbp vdda vssa flats_ota
+xota sump sumn outp outn vcmfb vbp vdda vssa ota_dp ota_dn flats_ota_core
 
 * COMMON-MODE FEEDBACK
-xcmfb outp outn vcmfb vcm vbc p1 p1b p2 p2b vdda vssa flats_cmfb
-
-* WIRE ESTIMATE
-* outputs include the bottom plates of Ci
-cw_topp topp vssa 2f
-cw_topn topn vssa 2f
-cw_sump sump vssa 5f
-cw_sumn sumn vssa 5f
-cw_outp outp vssa 15f
-cw_outn outn vssa 15f
+xcmfb outp outn vcmfb vcm vbc p1 p1b p2 p2b vdda vssa flats_cmfb_core
 
 .ends flats_int1

@@ -2,23 +2,27 @@
 
 * PREAMP
 * The summing node floats while the latch fires, so it sees only this continuous pair, whose gate load does
-* not change at the strobe. Each pair has its own tail so that a common-mode step between y and the taps
+* not change at the strobe. Each pair has its own tail so that a common-mode step between y and the references
 * leaves both transconductances equal.
 xtails ts nbias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailr tr nbias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 12 um2 a device sets most of the offset, and its gate is most of the summing node load
-xinp cl inp ts vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
-xinn cr inn ts vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+* 24 um2 a device sets most of the offset. Its gate is half of the summing node load, which the
+* ladder's reference dividers copy, so the thresholds still follow gs. A 2 um channel doubles the
+* area at the old width, so the gate-drain overlap, which carries the other comparators' kickback
+* onto y, does not grow.
+xinp cl inp ts vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xinn cr inn ts vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 * reference pair crossed and equal to the signal pair, so both have the same gm at any inversion level
-xrefn cl refn tr vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
-xrefp cr refp tr vssa sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xrefn cl refn tr vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xrefp cr refp tr vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 * The cascode keeps the Miller capacitance of the gain off the summing node. Its gate sits on vrefp, which
 * draws no current here.
 xcasl pl cascode cl vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 xcasr pr cascode cr vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
-* short loads trade gain for an output that settles within p1
-xrlp vdda pl vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrlr vdda pr vssa sky130_fd_pr__res_high_po w=0.35 l=50
+* 70 um loads give a gain of about 5, which keeps the latch's offset small at the input while the
+* output still settles within p1
+xrlp vdda pl vssa sky130_fd_pr__res_high_po w=0.35 l=70
+xrlr vdda pr vssa sky130_fd_pr__res_high_po w=0.35 l=70
 
 * LATCH INPUT
 * crossed, because the preamp inverts
@@ -49,14 +53,15 @@ xir_n sr or vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 
 * SR LATCH
 * NOR pair, set by sl high (inputs above the reference), held while both are low in reset
-xsp1 sp1 sl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp2 qb q sp1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn1 qb sl vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsn2 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrp1 rp1 sr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp2 q qb rp1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrn1 q sr vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrn2 q qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* sized for the 1.0 ns decision at ss_cold, where the stacked PMOS rise is the slow edge
+xsp1 sp1 sl vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsp2 qb q sp1 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsn1 qb sl vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn2 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp1 rp1 sr vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrp2 q qb rp1 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrn1 q sr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn2 q qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT BUFFERS
 xbp outp qb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -9,41 +9,35 @@ offset = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(offset)
 
 LOG = """Note: Simulation executed from .control section
-offset_0 = -1.48828e-03
-offset_1 = -3.94922e-03
-offset_2 = -1.34766e-03
-offset_3 = 3.855469e-03
-offset_4 = -3.83203e-03
-offset_5 = -3.63281e-04
-offset_6 = 3.667969e-03
+level_0 = -7.225799561e-02
+level_1 = -4.746551514e-02
+level_2 = -2.351531982e-02
+level_3 = -4.577636719e-06
+level_4 = 2.3515319824e-02
+level_5 = 4.7465515137e-02
+level_6 = 7.2257995605e-02
 """
+WIDE = [(-0.15, 0.15)] * 7
 
 
-def test_lsb_at_summing_node():
-    # 1.2 V / 7 at the input scale, times gs
-    assert offset.lsb_volts(0.2) == pytest.approx(0.2 * 1.2 / 7)
-    assert offset.lsb_volts(0.17) == pytest.approx(0.029143, rel=1e-4)
+def test_lsb_from_outer_thresholds():
+    # 144.5 mV between the outer thresholds is six steps
+    thresholds = offset.parse_levels(LOG, WIDE)
+    assert offset.lsb_volts(thresholds) == pytest.approx(0.144516 / 6, rel=1e-4)
+    assert offset.lsb_volts([0.0, 1, 2, 3, 4, 5, 12e-3 * 6]) == pytest.approx(12e-3)
 
 
-def test_lsb_rejects_bad_gain():
-    for gs in (0.0, -0.17, 1.5):
-        with pytest.raises(ValueError):
-            offset.lsb_volts(gs)
+def test_lsb_rejects_descending_or_short_thresholds():
+    with pytest.raises(ValueError):
+        offset.lsb_volts([0.07, 0.05, 0.02, 0.0, -0.02, -0.05, -0.07])
+    with pytest.raises(ValueError):
+        offset.lsb_volts([-0.07, 0.07])
 
 
-def test_thresholds_are_ascending_and_symmetric():
-    refs = offset.thresholds(0.17)
-    assert refs == sorted(refs)
-    assert refs[3] == 0.0
-    assert refs[6] == pytest.approx(-refs[0])
-    assert refs[6] == pytest.approx(0.514286 * 0.17, rel=1e-5)
-    assert refs[4] - refs[3] == pytest.approx(offset.lsb_volts(0.17))
-
-
-def test_parse_known_log_in_millivolts():
-    values = offset.parse_offsets(LOG)
-    assert values[0] == pytest.approx(-1.48828)
-    assert values[3] == pytest.approx(3.855469)
+def test_parse_known_log_in_volts():
+    values = offset.parse_levels(LOG, WIDE)
+    assert values[0] == pytest.approx(-0.07225799561)
+    assert values[3] == pytest.approx(-4.577636719e-06)
     assert len(values) == 7
 
 
@@ -55,30 +49,35 @@ def test_sigma_known_value():
 
 
 def test_sigma_in_lsb_is_not_off_by_two():
-    # 2.9143 mV is 0.1 LSB at gs = 0.17; a half or double LSB would give 0.2 or 0.05
-    sigma_mv = 2.9143
-    assert sigma_mv * 1e-3 / offset.lsb_volts(0.17) == pytest.approx(0.1, rel=1e-3)
+    # 2.4 mV is 0.1 LSB when the outer thresholds are 144 mV apart
+    lsb = offset.lsb_volts([-0.072, -0.048, -0.024, 0.0, 0.024, 0.048, 0.072])
+    assert 2.4e-3 / lsb == pytest.approx(0.1, rel=1e-6)
 
 
 def test_missing_comparator_fails():
-    truncated = "\n".join(line for line in LOG.splitlines() if not line.startswith("offset_4"))
+    truncated = "\n".join(line for line in LOG.splitlines() if not line.startswith("level_4"))
     with pytest.raises(ValueError):
-        offset.parse_offsets(truncated)
+        offset.parse_levels(truncated, WIDE)
 
 
 def test_garbled_value_fails():
     with pytest.raises(ValueError):
-        offset.parse_offsets(LOG.replace("offset_2 = -1.34766e-03", "offset_2 = -1.34#66e-03"))
+        offset.parse_levels(LOG.replace("level_2 = -2.351531982e-02", "level_2 = -2.35#531982e-02"), WIDE)
 
 
 def test_empty_log_fails():
     with pytest.raises(ValueError):
-        offset.parse_offsets("")
+        offset.parse_levels("", WIDE)
 
 
-def test_offset_at_search_edge_fails():
+def test_level_at_window_edge_fails():
+    windows = [(value - 0.024, value + 0.024) for value in offset.parse_levels(LOG, WIDE)]
+    shifted = LOG.replace("level_5 = 4.7465515137e-02", "level_5 = 7.1465e-02")
     with pytest.raises(ValueError):
-        offset.parse_offsets(LOG.replace("3.855469e-03", "2.400000e-02"))
+        offset.parse_levels(shifted, windows)
+    low = LOG.replace("level_0 = -7.225799561e-02", "level_0 = -9.6257e-02")
+    with pytest.raises(ValueError):
+        offset.parse_levels(low, windows)
 
 
 def test_sigma_needs_two_values():
@@ -86,28 +85,26 @@ def test_sigma_needs_two_values():
         offset.sigma([1.0])
 
 
-def test_ladder_gain_is_read_from_the_subcircuit():
-    text = ".subckt flats_ladder vrefp vrefn tap_m3 vssa gs=0.183\nr1 a b 1k\n.ends\n"
-    assert offset.ladder_gain(text) == pytest.approx(0.183)
-    with pytest.raises(ValueError):
-        offset.ladder_gain(".subckt flats_ladder vrefp vrefn vssa\n.ends\n")
-
-
-def test_sample_header_switches_mismatch_on():
+def test_sample_header_switches_mismatch_on_and_off():
     header = "* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n"
     text = offset.sample_header(header, 7)
     assert ".param MC_MM_SWITCH=1" in text
     assert ".option seed=7" in text
     assert ".option seed=1 " not in text
+    nominal = offset.sample_header(header.replace("SWITCH=0", "SWITCH=1"))
+    assert ".param MC_MM_SWITCH=0" in nominal
+    assert "seed" not in nominal
     with pytest.raises(ValueError):
         offset.sample_header("* no switch\n", 7)
 
 
-def test_deck_wires_each_comparator_to_its_own_taps():
-    refs = offset.thresholds(0.17)
-    text = offset.deck("header.spice", "netlist.spice", refs)
-    # comparator k takes tap k-3 as refp and tap 3-k as refn, so comparator 0 sits at the lowest threshold
-    assert "x0 inp0 inn0 tm3 tp3 strb nbias vrefp outp0 outn0 vdda 0 flats_strongarm" in text
-    assert "x6 inp6 inn6 tp3 tm3 strb nbias vrefp outp6 outn6 vdda 0 flats_strongarm" in text
-    assert "x3 inp3 inn3 t0 t0 " in text
-    assert f"let lo0 = {refs[0] - offset.SPAN_MV * 1e-3}" in text
+def test_deck_wires_each_comparator_to_its_own_references():
+    windows = [(-0.1 + k * 0.01, 0.1 + k * 0.01) for k in range(7)]
+    text = offset.deck("header.spice", "netlist.spice", windows, 11)
+    # comparator k takes reference k-3 as refp and 3-k as refn, so comparator 0 sits at the lowest threshold
+    assert "x0 inp0 inn0 ref_m3 ref_p3 strb nbias vrefp outp0 outn0 vdda 0 flats_strongarm" in text
+    assert "x6 inp6 inn6 ref_p3 ref_m3 strb nbias vrefp outp6 outn6 vdda 0 flats_strongarm" in text
+    assert "x3 inp3 inn3 tap_0 tap_0 " in text
+    assert "xladder vrefp vrefn strb ref_m3 ref_m2 ref_m1 tap_0 ref_p1 ref_p2 ref_p3 nbias vdda 0 flats_ladder" in text
+    assert "let lo2 = -0.08" in text and "let hi2 = 0.12" in text
+    assert "repeat 11" in text

@@ -109,3 +109,29 @@ def test_header_draws_mismatch_with_its_seed():
 def test_header_without_the_switch_fails():
     with pytest.raises(bench.BenchError):
         ota_offset.mismatch_header(".include x\n.option seed=1\n", 3)
+
+
+# IMPORTED BY OTHER BENCHES
+def test_worst_keeps_its_sign():
+    assert ota_offset.worst_signed([0.002, -0.005, 0.004]) == pytest.approx(-0.005)
+    assert ota_offset.worst_signed([-0.002, 0.003]) == pytest.approx(0.003)
+    with pytest.raises(bench.BenchError):
+        ota_offset.worst_signed([])
+
+
+def test_seeded_offsets_are_referred_and_signed(monkeypatch, tmp_path):
+    raw_offsets = [0.001 * (seed if seed % 2 else -seed) for seed in ota_offset.SEEDS]
+    monkeypatch.setattr(ota_offset, "measure", lambda folder, header, workers=4: (raw_offsets, 100e-15, 10e-15))
+    values, worst = ota_offset.seeded_offsets(tmp_path, header="* corner\n")
+    assert sorted(values) == list(ota_offset.SEEDS)
+    assert values[3] == pytest.approx(0.0033)
+    assert values[4] == pytest.approx(-0.0044)
+    assert worst == pytest.approx(-0.011)
+
+
+def test_seeded_offsets_pass_a_failed_run_on(monkeypatch, tmp_path):
+    def failing(folder, header, workers=4):
+        raise bench.BenchError("ngspice failed on hold")
+    monkeypatch.setattr(ota_offset, "measure", failing)
+    with pytest.raises(bench.BenchError):
+        ota_offset.seeded_offsets(tmp_path, header="* corner\n")

@@ -32,12 +32,36 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   threshold is only 0.42 V while the diodes sat at 0.80 V, so the pair went into triode (25 mV across
   it), int1's loop gain fell to 9 dB and settling took 11.15 ns. With L = 0.18 um and wide diodes the
   diode node sits at 0.66 V and settling takes 3.0 ns (`settle`, ff_hot).
-- The input pair of OTA1 is sized for offset (W = 160 um), so Cpi1 is 187 fF and the feedback factor in
-  the integrating phase is about 0.39. The loop still crosses over at 300 to 410 MHz (`ota_char`).
+- The input pair of OTA1 was first sized for offset at W = 160 um, with Cpi1 = 187 fF and a feedback
+  factor near 0.39 in the integrating phase.
 - The CMFB switches at the outputs and the output reset switch are LVT transmission gates at mid-rail.
-  At ss_cold only the PMOS conducts, about 0.19 V over its threshold, which meets the fixed-node rule but
-  not the 0.3 V signal-node rule. The CM loop still works there. This stands in the headroom item of
-  the pending list.
+  At ss_cold neither device conducts from about 0.7 to 0.85 V, and at 0.9 V only the PMOS does, 0.19 to
+  0.22 V over its threshold. The `headroom` bench gives -0.252 V against the signal-node rule (output
+  reset -0.243 V). The CM loops still work there. The mend is bootstrapped gates on these switches, or
+  one switched set closed on p1 through the x1 and x2 bootstraps. It is listed in `signoff/pending`.
+- OTA1's offsets leaned negative at every corner. Runs without mismatch read below 0.01 mV at tt,
+  ss_cold and ff_hot, and x1 stayed within 0.3 mV, so there is no systematic part and the x1/A0 term
+  of the reading is negligible. The lean came from the draws, which are the same ten at every corner.
+  Adding one device ahead of the OTA reshuffled them, and 6 of 10 seeds are now negative at tt.
+- The real fault was the reset. It shorted the summing nodes together and left their common mode
+  floating, so at ff_hot they left the reset at 0.12 V and took about 300 ns to reach VCMI. The hold
+  sample at 174 ns then found the input pair with 0.13 V across it, near triode. Each summing node now
+  resets to VCMI, and the common mode at 174 ns is 0.28 V.
+- Resetting each output to VCM as well was tried and dropped. The output common mode jumped 0.28 V at
+  release, because vcmfb is not at its working value while the outputs are held, so the outputs are
+  still shorted together.
+- Splitting the worst seed at ff_hot (6.52 mV) by zeroing one group's mismatch at a time gave 3.0 mV
+  from the pair, 2.8 mV from the diode loads and mirrors and 0.7 mV from the current sources. The first
+  attempt (pair 320 um, mirrors 42/0.7 and 63/0.7) gave 1.12% of FS at ff_hot and 1.07% at tt. The
+  second (pair 480/0.18, diodes 60/1, mirrors 90/1) gives 0.877% at ff_hot and 0.836% at tt
+  (`ota_offset`). It costs settling: 7.3 to 9.2 ns over the corners on the schematic, where the first
+  circuit took 2.7 to 3.9 ns.
+- The ota_offset transient had a start time and no maximum step, so ngspice capped the step at a
+  fiftieth of the saved window, 8 ps, and a seed took 100 s. A 0.1 ns maximum step reads the same
+  offset to 0.5 uV (seed 8 at ff_hot: -0.64808, -0.64847 and -0.64801 mV at 8 ps, 50 ps and 100 ps)
+  in a twelfth of the time.
+- Scratch ngspice runs must read signoff's .spiceinit (ngbehavior=hsa), or the mismatch draws differ
+  from the bench's.
 
 ## Quantizer
 
@@ -61,19 +85,63 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   latches' channel charge pulled the follower outputs down and the floating summing node followed.
 - A reference pair of twice the signal pair's area gave unequal gm in moderate inversion and scaled the
   thresholds about 4% outwards. The pairs are now equal.
-- About half of the summing node's capacitance is now preamplifier gate, which does not follow the MIM
-  corner. gs moves about 7% between the capacitor corners while the ladder's span does not, so the
-  outer thresholds miss by about 4 mV at ss_cold and ff_hot (2 and 4 wrong decisions). This stays open.
+- About half of the summing node's capacitance was preamplifier gate, which does not follow the MIM
+  corner. gs moved about 7% between the capacitor corners while the ladder's span did not, so the
+  outer thresholds missed by about 4 mV at ss_cold and ff_hot (2 and 4 wrong decisions).
+- The thresholds now follow gs. Each tap reaches its comparators through a capacitive divider that
+  copies the summing node at 2/7 scale, because a reference node carries two preamplifier gates where
+  y carries seven. The ladder is 14 equal units with no gs in it.
+- The first divider's bottom switches made before they broke, driven by a slow inverter. The overlap
+  shorted tap +j to tap -j, and `quantizer_step` gave 6 wrong decisions at ss_cold. The switches now
+  break before they make, and only after the reference node floats.
+- The dividers draw their plate charge from the taps every cycle, which loads the span like a resistor
+  of about 100 kOhm. With a 12 kOhm string the span was 1% short at ss_cold. The string is now
+  6.7 kOhm (90 uA at tt).
+- C0 was first built of seven unit squares while C1 and C2 were single squares. At the cap-high corner
+  the MIM edge term then moved c1 and c2 by about 3%, which put about 2 mV on y whenever x1 and x2 were
+  not zero (6 wrong decisions at ss_cold). Every summer and divider capacitor is now built of one unit.
+- The other comparators' kickback onto y pulls every threshold inwards by about 2% at tt and ss_cold.
+  The divider's bottom units are 2% larger to take it up.
+- With the summer's tracking-switch bodies on vssa, C0's plates stepped 7.5 mV differentially at the
+  strobe at ss_cold (u = -0.75). With the bodies on the input the step is 2.6 mV.
+- The offset was 0.111 LSB with 24 um2 pairs and 50 um loads, because the latch's share is divided
+  only by the preamplifier's gain. 70 um loads give 0.093 LSB (`comparator_offset`, tt).
+- Summer reset switches of 8 and 16 um loaded p2db, which also switches the DAC to VREFN, and int1's
+  settling at ss_cold rose from 4.3 to 9.0 ns. They are back at 3 and 6 um. The dividers' reset switch
+  stays at 4.57 um, because 2/7 of 6 um gave one wrong decision at ss_cold. With these sizes
+  `quantizer_step` gives 0 wrong decisions at tt, ss_cold and ff_hot.
+- The decision time at +-2 mV is 1.23 ns at ss_cold against the 1.0 ns budget (0.65 ns at tt, 0.48 ns
+  at ff_hot). The time is in the latch's regeneration at 1.62 V and -40 C. It is listed.
 
 ## Whole modulator
 
-- `dc` misses at ss_cold, x = +0.5, with 1.87% of FS (the full `signoff run` of this revision). The
-  other seven points give 0.05 to 0.40%. With the first quantizer the miss was at x = -0.5 (2.83%) and
-  x = +0.5 gave 0.75%, so the error moves with the quantizer, although an error in the quantizer alone
-  should be shaped away at DC. The cause is not found yet. This is the first recorded attempt.
-- The OTA1 offsets of the 10 seeds lean negative at every corner (for example -4.9 to +4.4 mV at tt,
-  seven of ten below -0.6 mV), which points to a systematic part, such as charge injection of the reset
-  switch, on top of the mismatch. At ff_hot the worst is 6.6 mV, 1.11% of FS, over its own 1.0% budget.
+- `dc` missed at ss_cold, x = +0.5, with 1.87% of FS in the first circuit. The cause was the
+  simulator. With a 1 ns maximum step a latched comparator changed state inside one time step as p2
+  fell, so D and the pointer took one unit less than the DAC had used, in 3 to 5 cycles of 144. Every
+  whole-modulator deck now runs KLU with a 0.2 ns maximum step, and counts the cycles in which D
+  differs from the units selected late in p2d (`dac_mismatch_cycles`, a project row of 0 at every
+  corner, in `dc`, `overload` and `startup`).
+- A selection that still changes between 8 ns and 15 ns after the clock rises comes from a comparator
+  that decided late, and is counted apart as `late_selection_cycles`. In a 0.2 ns run at ss_cold
+  (x = +0.5, a tree of that day) comparator 5 had y 2 mV below its threshold, had not decided by p2d,
+  and fell 0.7 ns after the summer's reset took y to zero. The DAC then used 6 units for 1 ns and 5
+  units after, and D was 5. The integrator settles to the units at the end of p2d, so this is not a
+  disagreement of D and the DAC, but it is a slow decision of the circuit. The same run at 0.1 ns had
+  no such cycle.
+- The convergence check runs the dc deck at the chosen step and at half of it:
+
+  CONVERGENCE_TABLE
+
+- The overload window was the input's -2 dBFS amplitude (0.477 V), three times what the integrators
+  reach. The `overload` deck now applies a -2 dBFS tone of 41 cycles a period (975.6 kHz) from the
+  start, takes each integrator's window as its largest state over cycles 10 to 50, then applies 50
+  cycles of overload and judges 24 cycles after it. At tt and x = +1.25 the windows are 0.129 V (x1)
+  and 0.088 V (x2), and the outputs are back inside them after 8 cycles (a tree of that day).
+- The analog switches of the DAC units had their bodies on VSSD and VDDD. They are now on VSSA and VDDA,
+  and the whole-modulator fixture gives VSSA, VSSD, VDDA and VDDD each their own 0.5 ohm return.
+- `dc` adds OTA1's worst seeded offset of its corner (10 samples, input-referred) to its error,
+  because the corner runs have no mismatch. It runs the samples after the whole-modulator transient,
+  in its own run.
 
 ## Planted faults
 
@@ -103,3 +171,6 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
 - With XSPICE devices in the deck, ngspice cuts the transient tolerance trtol from 7 to 1, and the
   whole modulator took about 7.8 s a cycle. `xtrtol=7` restores the usual value and halved the cost.
 - A print step of 0.1 ns also caps the time step at 0.1 ns. The whole-modulator decks use 1 ns.
+- A whole-modulator run without the d_cosim library prints an error and carries on with the DWA outputs
+  low, which makes D and the DAC agree trivially. signoff voids such a run, and `make build` builds the
+  library first.

@@ -3,22 +3,24 @@
 
 * STRING
 * 14 equal units, so tap j sits j/14 of the reference span from the middle whatever the sheet
-* resistance. 476 Ohm a unit and 90 uA at typical, because the dividers draw their plate charge
-* from the taps and so load the span like a resistor of about 100 kOhm.
-xru1 vrefp tap_a3 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru2 tap_a3 tap_a2 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru3 tap_a2 tap_a1 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru4 tap_a1 tap_p3 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru5 tap_p3 tap_p2 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru6 tap_p2 tap_p1 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru7 tap_p1 tap_0 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru8 tap_0 tap_m1 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru9 tap_m1 tap_m2 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru10 tap_m2 tap_m3 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru11 tap_m3 tap_b1 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru12 tap_b1 tap_b2 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru13 tap_b2 tap_b3 vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
-xru14 tap_b3 vrefn vssa sky130_fd_pr__res_high_po w=5.73 l=7.1
+* resistance. The dividers draw their plate charge from the taps and so load the span like a
+* resistor of about 100 kOhm, which asks for a low string. The string's current also flows through
+* the reference pins' source impedance and shortens the DAC's span: 90 uA gave 0.73% of FS of DC
+* error at x = -0.5 (tt), and 45 uA gave one wrong decision at ss_cold. 670 Ohm a unit, 64 uA at tt.
+xru1 vrefp tap_a3 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru2 tap_a3 tap_a2 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru3 tap_a2 tap_a1 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru4 tap_a1 tap_p3 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru5 tap_p3 tap_p2 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru6 tap_p2 tap_p1 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru7 tap_p1 tap_0 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru8 tap_0 tap_m1 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru9 tap_m1 tap_m2 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru10 tap_m2 tap_m3 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru11 tap_m3 tap_b1 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru12 tap_b1 tap_b2 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru13 tap_b2 tap_b3 vssa sky130_fd_pr__res_high_po w=5.73 l=10
+xru14 tap_b3 vrefn vssa sky130_fd_pr__res_high_po w=5.73 l=10
 
 * TAP DECOUPLING
 * 1 pF holds a tap while the divider plates are switched onto it

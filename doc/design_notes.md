@@ -110,7 +110,12 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   settling at ss_cold rose from 4.3 to 9.0 ns. They are back at 3 and 6 um. The dividers' reset switch
   stays at 4.57 um, because 2/7 of 6 um gave one wrong decision at ss_cold. With these sizes
   `quantizer_step` gives 0 wrong decisions at tt, ss_cold and ff_hot.
-- The decision time at +-2 mV is 1.23 ns at ss_cold against the 1.0 ns budget (0.65 ns at tt, 0.48 ns
+- The ladder's 90 uA flows through the 20 ohm source impedance of VREFP and VREFN and shortens the DAC's
+  span by about 4 mV. With the offset counted, `dc` at tt and x = -0.5 gave 0.733% without mismatch
+  and 1.569% in all, over the 1.5% limit. With ideal reference sources the same run gave 0.412%. A
+  45 uA string gave 0.506%, but one wrong decision at ss_cold. The string is now 64 uA, which gives 0
+  wrong decisions at tt, ss_cold and ff_hot (`quantizer_step`).
+- The decision time at +-2 mV is 1.44 ns at ss_cold against the 1.0 ns budget (0.65 ns at tt, 0.48 ns
   at ff_hot). The time is in the latch's regeneration at 1.62 V and -40 C. It is listed.
 
 ## Whole modulator
@@ -130,7 +135,16 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   no such cycle.
 - The convergence check runs the dc deck at the chosen step and at half of it:
 
-  CONVERGENCE_TABLE
+  | corner, x = +0.5 | step | error (% of FS) | dac_mismatch_cycles | late_selection_cycles |
+  |---|---|---|---|---|
+  | tt | 0.2 ns | 0.377 | 0 | 0 |
+  | tt | 0.1 ns | 0.259 | 0 | 0 |
+  | ss_cold | 0.2 ns | 0.172 | 0 | 0 |
+  | ss_cold | 0.1 ns | 0.126 | 0 | 0 |
+
+  These are the plain dc deck without the offset term, on the schematic of this revision. One code more
+  or less in the 128 cycles moves the error by 0.22% of FS, and the two steps differ by less than
+  that, so the 0.2 ns step is kept.
 
 - The overload window was the input's -2 dBFS amplitude (0.477 V), three times what the integrators
   reach. The `overload` deck now applies a -2 dBFS tone of 41 cycles a period (975.6 kHz) from the
@@ -142,6 +156,29 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
 - `dc` adds OTA1's worst seeded offset of its corner (10 samples, input-referred) to its error,
   because the corner runs have no mismatch. It runs the samples after the whole-modulator transient,
   in its own run.
+
+## Crossings of the ranges
+
+`make crossings` runs each block's shortest bench from crossings/flats_crossings.toml, outside CI, at
+fast and hot with low supply (ff, 1.62 V, 125 C, passives low) and with passives against transistors
+(ss, 1.62 V, -40 C, res and cap low; ff, 1.98 V, 125 C, res and cap high). Slow and cold is the locked
+ss_cold corner. The run gave (first integrator extracted, the rest schematic, ladder string still at
+90 uA):
+
+| bench, figure | limit | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| switch, ron_max_kohm | <= 2 | 0.576 | 0.454 | 0.457 |
+| settle, t_settle_ns | <= 11 | 9.71 | 9.74 | 9.07 |
+| ota_char, 1 - a int1 / int2 | <= 0.054 | 0.0148 / 0.0246 | 0.0097 / 0.0178 | 0.0126 / 0.0217 |
+| quantizer_step, wrong decisions | 0 | 0 | 0 | 0 |
+| quantizer_step, decision_ns_max | 1.0 budget | 0.78 | 1.14 | 0.50 |
+| startup, cycles | <= 16 | 6 | **28** | 6 |
+| startup, dac_mismatch_cycles | 0 | 0 | 0 | 0 |
+
+- At ss_passives_low the start-up transient is over after about 10 cycles, but int1's output common
+  mode then stays 47 to 52 mV above VCM, against the bench's 50 mV window. It is a static residue of
+  the switched-capacitor CMFB, whose common-mode loop gain is about 20 dB (`stab`, ss_cold). It is
+  listed in `signoff/pending`.
 
 ## Planted faults
 

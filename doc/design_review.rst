@@ -145,7 +145,8 @@ Review of the first circuit
      - Each integrator's window is its own largest state over one period of a -2 dBFS tone (41
        cycles, 975.6 kHz), run in the same deck before the 50 overload cycles.
      - ``overload`` prints ``window_x1_v``, ``window_x2_v`` and ``recovery_cycles``
-       (row ``overload_recovery``).
+       (row ``overload_recovery``). With these windows it misses at ff_hot (21 and 23 cycles), which
+       stands in ``signoff/pending``.
    * - R13
      - Preamplifier gates made half of the summing node, so gs moved with the MIM corner while the
        ladder did not, and 2.9 mV of offset sigma was 0.139 LSB.
@@ -175,5 +176,6 @@ Review of the first circuit
        draws. The reset left the summing nodes' common mode floating, which put the input pair near
        triode at ff_hot; each summing node now resets to VCMI. The pair is 480/0.18 and the mirrors
        60/1 and 90/1 for the random part.
-     - ``ota_offset`` (row ``ota1_offset``) and ``dc``, which adds the worst seeded offset of its
-       corner to its error.
+     - ``ota_offset`` (row ``ota1_offset``, 0.71 to 0.87% of FS) and ``dc``, which adds the worst
+       seeded offset of its corner to its error. ``dc`` then misses at four points, which stand in
+       ``signoff/pending``.

@@ -6,7 +6,7 @@ channels of an automotive motor-inverter controller. It samples at 40 MS/s with 
 62 dB peak SNDR from -40 to 125 C on 1.62 to 1.98 V.
 
 Each integrator uses a single-stage, uncascoded, PMOS-input symmetrical OTA sized for speed alone. Its
-low DC gain (37.0 dB for OTA1 and 34.6 dB for OTA2 at tt, against a floor of 26 dB) is absorbed into the
+low DC gain (39.3 dB for OTA1 and 34.6 dB for OTA2 at tt in `ota_char`, against a floor of 26 dB) is absorbed into the
 feedforward coefficients, which are computed by `tools/leak.py` from the simulated leak a = ((A0+1)Ci + Cpi)/D and gain b = A0 Cs/D of each integrator, with
 D = (A0+1)Ci + Cs + Cps + Cpi.
 
@@ -31,37 +31,52 @@ corner the coefficients were set for (tt), and the signal transfer function is 1
 
 ## Results
 
-All figures are schematic simulations (junction areas and estimated wire loads, no extracted layout)
-from the full `signoff run signoff/flats.toml` of this revision, bench and corner as named. The model,
-the layout and the logic flow are not built yet, so their rows stand in `signoff/pending`.
+Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in the
+clean-clone CI run of this revision, bench and corner as named. The first integrator (flats_int1) is
+drawn, and every bench that holds it (dc, overload, startup, settle) simulates its Magic extraction
+(capacitance only) with the other blocks as schematics. The benches that open OTA1's loop (stab,
+ota_char) or read its offset (ota_offset), and the headroom bench, use its schematic. The settling
+row has both. The model and the logic flow are not built yet, so their rows stand in
+`signoff/pending`.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| DC transfer, x = -0.5 / +0.5 (% of FS) | <= 1.5 | 0.40 / 0.05 | 0.22 / **1.87** | 0.32 / 0.24 | 0.30 / 0.05 | dc |
-| Analog power (mW) | <= 5, tt | 2.04 | 1.62 | 1.87 | 2.53 | dc |
-| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 2.68 | 3.47 | 3.90 | 3.00 | settle |
-| Overload recovery (cycles) | <= 20 | 7 | 6 | 6 | 7 | overload |
-| Phase margin int1, lower of both phases (deg) | >= 45 | 71.7 | 72.5 | 76.8 | 73.0 | stab |
-| Phase margin int2, lower of both phases (deg) | >= 45 | 73.6 | 75.7 | 80.6 | 72.7 | stab |
-| Phase margin of the CM loops, lowest (deg) | >= 45 | 90.2 | 78.8 | 89.0 | 92.2 | stab |
-| Start-up, ramp and mid-run reset (cycles) | <= 16 | 5 | 7 | 5 | 5 | startup |
-| Peak SNDR, SFDR, model agreement | | not built | | | | model |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
+|---|---|---|---|---|---|---|---|
+| DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | **1.82** / 1.21 | 1.38 / 0.92 | **1.58** / 0.97 | **2.21** / **1.52** | extracted int1 | dc |
+| Analog power (mW) | <= 5, tt | 2.18 | 1.72 | 1.96 | 2.73 | extracted int1 | dc |
+| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.19 | 9.80 | 9.93 | 9.19 | extracted int1 | settle |
+| Settling of int1, schematic (ns) | | 7.87 | 7.29 | 9.23 | 8.84 | schematic | settle |
+| Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 10 / 8 | 7 / 19 | 7 / 14 | **21** / **23** | extracted int1 | overload |
+| Phase margin int1, lower of both phases (deg) | >= 45 | 50.2 | 49.9 | 54.7 | 52.4 | schematic | stab |
+| Phase margin int2, lower of both phases (deg) | >= 45 | 82.6 | 85.5 | 88.7 | 81.8 | schematic | stab |
+| Phase margin of the CM loops, lowest (deg) | >= 45 | 92.8 | 82.6 | 91.1 | 93.6 | schematic | stab |
+| Start-up, ramp and mid-run reset (cycles) | <= 16 | 5 | 5 | 5 | 7 | extracted int1 | startup |
+| Peak SNDR, SFDR, model agreement | | not built | | | | model | model |
+
+The schematic settling figures are from `signoff sim signoff/flats.toml settle --schematic` on the same
+circuit. In `dc` the error without mismatch is 1.32 / 0.71% at tt and the worst seeded offset of the
+extracted first integrator 0.51%. The overload windows, each integrator's largest state over one
+period of a -2 dBFS tone, are 0.138 V (x1) and 0.090 V (x2) at tt.
 
 Rows of the project's own, from the block budgets and the design review:
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| 1 - a of int1 | <= 0.054 | 0.0143 | 0.0126 | 0.0173 | 0.0174 | ota_char |
-| 1 - a of int2 | <= 0.054 | 0.0188 | 0.0175 | 0.0223 | 0.0220 | ota_char |
-| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.247 | 0.219 | 0.218 | 0.284 | ota_char |
-| Bootstrapped switch resistance, 0.45 to 1.35 V (kohm) | <= 2, ss_cold | | 0.44 | | | switch |
-| Quantizer decisions at thresholds +-2 mV, wrong | 0, tt and ss_cold | 0 | **2** | | | quantizer_step |
-| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | **0.139** | | | | comparator_offset |
-| OTA1 offset, worst of 10 seeds, input-referred (% of FS) | <= 1.0 | 0.85 | 0.72 | 0.81 | **1.11** | ota_offset |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
+|---|---|---|---|---|---|---|---|
+| Cycles with D unlike the DAC units (dc, overload, startup) | 0 | 0 | 0 | 0 | 0 | extracted int1 | dc, overload, startup |
+| 1 - a of int1 | <= 0.054 | 0.0107 | 0.0097 | 0.0130 | 0.0126 | schematic | ota_char |
+| 1 - a of int2 | <= 0.054 | 0.0188 | 0.0177 | 0.0226 | 0.0220 | schematic | ota_char |
+| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.247 | 0.219 | 0.212 | 0.284 | schematic | ota_char |
+| OTA1 offset, worst of 10 seeds, input-referred (% of FS) | <= 1.0 | 0.836 | 0.714 | 0.815 | 0.874 | schematic | ota_offset |
+| Bootstrapped switch resistance, 0.45 to 1.35 V (kohm) | <= 2, ss_cold | | 0.439 | | | schematic | switch |
+| Switch headroom over the rule, signal / fixed nodes (V) | >= 0, ss_cold | | **-0.253** / 0.073 | | | schematic | headroom |
+| Quantizer decisions at thresholds +-2 mV, wrong | 0 | 0 | 0 | | 0 | schematic | quantizer_step |
+| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | 0.0933 | | | | schematic | comparator_offset |
+| DAC unit sigma, 10 samples of 7 units a side (%) | <= 0.1, tt | 0.0994 | | | | kit model | dac_units |
 
-Bold figures miss their limit and are listed in `signoff/pending`. The OTA amplifiers have A0 of 37.0 dB
-(OTA1) and 34.6 dB (OTA2) at tt, and OTA1's gain-bandwidth into its integrating-phase load is 704 MHz
-(`ota_char`).
+Bold figures miss their limit and are listed in `signoff/pending`, with the attempts made. The drawn
+first integrator is 193.2 by 178.8 um, passes KLayout's and Magic's DRC and matches its schematic in
+LVS (`signoff/flats_int1.toml`). Its picture is in `doc/plots/flats_int1_layout.png`.
+
+![flats_int1 layout](doc/plots/flats_int1_layout.png)
 
 ## Ports
 
@@ -85,26 +100,52 @@ Two commands do all the set-up on a fresh machine:
   corner, printing the DC transfer figures.
 - `make test` runs the project's own tests, then `signoff run` on each configuration in `signoff/`.
 
-`make plots` redraws the PNG curves in `doc/plots` from the phases and settle benches at tt, and
-`tools/make_quantizer_step.py` writes `benches/quantizer_step.sp` from gs and the summer's c1 and c2.
+`make layout` draws the first integrator (`layout/flats_int1.py`, klayout.db) into `build/layout`, runs
+`signoff run signoff/flats_int1.toml` (DRC, LVS, extraction and its own row) and the settle bench on the
+extracted netlist. `make build`, and so CI, draws the GDS too, because `signoff/flats.toml` simulates
+the extracted first integrator in every bench that holds it. `make crossings` runs each block's
+shortest bench at the crossings of the ranges from `crossings/flats_crossings.toml`, outside CI.
+`make plots` redraws the PNG curves in `doc/plots` from the phases and settle benches at tt,
+`make layout-plot` the picture of the layout, and `tools/make_quantizer_step.py` writes
+`benches/quantizer_step.sp` from gs and the summer's c1 and c2.
 
-The project needs these tools on the PATH: ngspice 45, Verilator, Icarus Verilog, Python 3 with pytest,
-and `signoff`, the sign-off command of this workplace. The last line of `signoff run` is its verdict,
+The project needs these tools on the PATH: ngspice 45, Verilator, Icarus Verilog, Magic, Netgen,
+KLayout (and the klayout module in `$PYTHON_EXE`), Python 3 with pytest, and `signoff`, the sign-off
+command of this workplace. The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet, are
 listed in `signoff/pending`, which CI prints.
 
 ## Simulation cost
 
-The whole modulator holds 669 transistors of the kit and the DWA logic through d_cosim. A 10-cycle run
-of the dc deck at tt (ngspice 45 with `rusage all`, one other simulation on the machine) took 47.3 s of
-analysis, so one clock cycle costs 4.7 s of one core, twice the 2.3 s that the architecture budgets.
-Each ngspice start costs 18.7 s (0.6 s loading, 13.4 s expanding the kit's subcircuits and parameters,
-4.7 s parsing), so each characterisation runs its blocks in one start.
+The whole modulator holds about 700 transistors of the kit and the DWA logic through d_cosim. Its decks
+run KLU with a 0.2 ns maximum step. A cycle costs 4.2 s of one core at tt, the difference of a 10-cycle run
+(48.3 s of analysis) and a 40-cycle run (173.8 s) of the dc deck, made side by side on an otherwise idle
+machine after the CI run below. That is over the 2.3 s that the architecture budgets.
 
-The whole `signoff run` took 57 minutes of wall time for its rows on the 8 cores of this machine, the
-eight dc runs of 144 cycles taking about 17 minutes each in parallel, and 8 minutes more for the planted
-faults. That is over the 30 minutes that CI aims at, and a machine with 2 cores would need about four
-times as long.
+The clean-clone run of `.ci/run` of this revision took 71.5 minutes of wall time on 8 cores and 458
+CPU-minutes (`time`), with the unit tests, both sign-off configurations and their planted faults. The
+CPU-minutes of each bench over its corners, from `tools/cost_table.py` on that run's folders (each run
+is one thread, so its wall time is its CPU time), were:
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| dc (144 cycles, and 10 offset samples) | 8 | 192.3 |
+| overload (125 cycles) | 8 | 99.1 |
+| settle, signoff/flats.toml | 4 | 27.4 |
+| settle, signoff/flats_int1.toml | 3 | 19.1 |
+| ota_char | 4 | 25.2 |
+| startup (57 cycles) | 4 | 23.9 |
+| stab | 4 | 22.2 |
+| comparator_offset | 1 | 11.7 |
+| quantizer_step | 3 | 7.8 |
+| ota_offset | 4 | 7.0 |
+| headroom, dwa, switch, dac_units | 4 | 2.6 |
+| rows in all | 47 | 438.5 |
+
+The planted faults took 6.7 minutes of wall time. With eight runs at once a whole-modulator cycle costs
+about 7 s of one core, against about 4.2 s alone, so the runs slow each other down. The whole CI
+is over the 30 minutes that it aims at on 8 cores, and on 2 cores it would need about 230 minutes, over
+CI's limit of 120. This stands in `signoff/pending` as ci_time.
 
 ## Repository
 
@@ -113,7 +154,9 @@ times as long.
 | spice/ | one hand-written subcircuit per block |
 | rtl/ | the DWA logic and its co-simulation wrapper |
 | benches/ | ngspice decks and command benches |
-| tools/ | the leak calculation and other measurement code |
+| layout/ | the klayout.db script of the first integrator and its picture |
+| crossings/ | the configuration of the crossings run, outside CI |
+| tools/ | the leak calculation, the cost table and other measurement code |
 | tests/ | unit tests, logic testbenches, test cases and planted faults |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | design review, design notes and datasheet |

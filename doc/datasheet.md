@@ -4,9 +4,11 @@ FLATS is a second-order switched-capacitor delta-sigma modulator for the phase-c
 motor-inverter controller in SKY130. It samples at 40 MS/s, and with an oversampling ratio of 20 its
 signal band is 1 MHz. The output is a 3-bit code every cycle, to be filtered and decimated by the chip.
 
-This edition describes the first transistor-level circuit. Every figure below is a schematic simulation
-with junction areas and estimated wire loads; none is from an extracted layout or from silicon, and the
-real-number model that will give SNDR and SFDR is not built yet.
+This edition describes the transistor-level circuit with its first integrator drawn. The whole-modulator
+and settling figures below simulate the Magic extraction of flats_int1 (capacitance only) with the other
+blocks as schematics, with junction areas and estimated wire loads. The stability, leak and offset
+figures are schematic. None is from silicon, and the real-number model that will give SNDR and SFDR is
+not built yet.
 
 ## Operation
 
@@ -17,8 +19,8 @@ thermometer code by a one-hot pointer, and on p2d each unit's bottom plate goes 
 selection, so that int1 integrates u - v. int2 and the summer sample x1 in the following p1, and the
 pointer and D[2:0] advance on p1's rising edge.
 
-RST_N low shorts both integrators differentially (summing nodes together, outputs together) and clears
-the DWA pointer. Its release and DWA_EN are synchronised to the pointer's clock inside the logic. With
+RST_N low shorts the outputs of each integrator together, ties the summing nodes of the first
+integrator to VCMI and shorts those of the second together, and clears the DWA pointer. Its release and DWA_EN are synchronised to the pointer's clock inside the logic. With
 DWA_EN low the pointer stays at position 0 and the DAC uses its units in a fixed order.
 
 ## Ports
@@ -60,26 +62,26 @@ p1 still shrinks to 7.1 ns at ss_cold.
 
 ## Performance
 
-Schematic figures from the full `signoff run signoff/flats.toml` of this revision. Bold figures miss
+Figures from the full `signoff run` of the clean-clone CI run of this revision. Bold figures miss
 their limit and stand in `signoff/pending`.
 
-| parameter | condition | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16 | <= 1.5 | 0.40 / 0.05 | 0.22 / **1.87** | 0.32 / 0.24 | 0.30 / 0.05 |
-| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.04 | 1.62 | 1.87 | 2.53 |
-| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 2.68 | 3.47 | 3.90 | 3.00 |
-| Overload recovery (cycles) | after 50 cycles at +-1.25 FS | <= 20 | 7 | 6 | 6 | 7 |
-| Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 5 | 7 | 5 | 5 |
-| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 71.7 / 73.6 | 72.5 / 75.7 | 76.8 / 80.6 | 73.0 / 72.7 |
-| Phase margin, CM loops (deg) | lowest | >= 45 | 90.2 | 78.8 | 89.0 | 92.2 |
-| OTA1 A0 (dB) / OTA2 A0 (dB) | | | 37.0 / 34.6 | 38.1 / 35.3 | 35.3 / 33.1 | 35.3 / 33.3 |
-| OTA1 gain-bandwidth (MHz) | integrating-phase load | | 704 | 775 | 554 | 626 |
-| 1 - a, int1 / int2 | leak | <= 0.054 | 0.014 / 0.019 | 0.013 / 0.017 | 0.017 / 0.022 | 0.017 / 0.022 |
-| OTA1 offset, input-referred (% of FS) | worst of 10 seeds | <= 1.0 | 0.85 | 0.72 | 0.81 | **1.11** |
-| Comparator offset sigma (LSB) | 10 seeds, 7 comparators | <= 0.1 | **0.139** | | | |
-| Peak SNDR, SFDR | model | >= 62 dB, >= 70 dBc | not built | | | |
+| parameter | condition | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | **1.82** / 1.21 | 1.38 / 0.92 | **1.58** / 0.97 | **2.21** / **1.52** | extracted int1 |
+| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.18 | 1.72 | 1.96 | 2.73 | extracted int1 |
+| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 10.19 | 9.80 | 9.93 | 9.19 | extracted int1 |
+| Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS | <= 20 | 10 / 8 | 7 / 19 | 7 / 14 | **21** / **23** | extracted int1 |
+| Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 5 | 5 | 5 | 7 | extracted int1 |
+| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 50.2 / 82.6 | 49.9 / 85.5 | 54.7 / 88.7 | 52.4 / 81.8 | schematic |
+| Phase margin, CM loops (deg) | lowest | >= 45 | 92.8 | 82.6 | 91.1 | 93.6 | schematic |
+| 1 - a, int1 / int2 | leak | <= 0.054 | 0.011 / 0.019 | 0.010 / 0.018 | 0.013 / 0.023 | 0.013 / 0.022 | schematic |
+| OTA1 offset, input-referred (% of FS) | worst of 10 seeds | <= 1.0 | 0.84 | 0.71 | 0.81 | 0.87 | schematic |
+| Peak SNDR, SFDR | model | >= 62 dB, >= 70 dBc | not built | | | | |
 
-![First integrator settling at tt](plots/settle_tt.png)
+The settling curve below is from the schematic of the first circuit (`make plots` of that revision). It
+was not redrawn for this one, because the plotting needs matplotlib, which this machine lacks.
+
+![First integrator settling at tt, first circuit](plots/settle_tt.png)
 
 ## Blocks
 
@@ -91,8 +93,8 @@ their limit and stand in `signoff/pending`.
 | flats_bootstrap | bootstrapped gate drive for the input, x1 and x2 switches |
 | flats_dac, flats_dac_unit | 7 units of 50 fF MIM a side with their input and reference switches |
 | flats_int1, flats_int2 | integrators with Ci1 = 350 fF and Cs2 = Ci2 = 150 fF |
-| flats_summer | passive feedforward summation C0 : C1 : C2 = 1 : c1 : c2 |
-| flats_ladder | res_high_po ladder with MIM decoupling and the preamplifier bias |
+| flats_summer | passive feedforward summation C0 : C1 : C2 = 1 : c1 : c2, C0 = 280 fF, built of one unit square |
+| flats_ladder | res_high_po string of 14 equal units, MIM decoupling, six capacitive dividers that copy the summing node's division for the references, and the preamplifier bias |
 | flats_strongarm | preamplifier and StrongARM latch with an SR latch |
 | flats_quantizer | seven comparators on the ladder |
 | flats_clockgen | non-overlapping phases and their drivers |

@@ -155,7 +155,17 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   and the whole-modulator fixture gives VSSA, VSSD, VDDA and VDDD each their own 0.5 ohm return.
 - `dc` adds OTA1's worst seeded offset of its corner (10 samples, input-referred) to its error,
   because the corner runs have no mismatch. It runs the samples after the whole-modulator transient,
-  in its own run.
+  in its own run. Its netlist holds the extracted first integrator, and ngspice keeps the first
+  definition of a subcircuit, so these samples are of the extracted integrator, where the
+  `ota_offset` bench reads the schematic one.
+- With the extracted first integrator `dc` misses at four of its eight points (clean-clone CI run of
+  this revision): at tt the error without mismatch is 1.316% at x = -0.5 and 0.707% at +0.5, where
+  the schematic gave 0.733% and 0.377% (with the 90 uA ladder). That is a gain error near 2% and an
+  offset near -0.3% of FS. The layout adds about 1% of gain error, whose cause is not found yet. The
+  extraction shows no coupling from a net whose swing follows the code or the input onto the top
+  plates or summing nodes, and the clocks' couplings (p1e 1.7 fF to sump against 0.1 fF to sumn)
+  rise and fall once a cycle. The next step is the same run with parts of the extracted netlist
+  replaced by their schematic, to find which part carries the gain error.
 
 ## Crossings of the ranges
 

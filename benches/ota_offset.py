@@ -96,7 +96,7 @@ def worst_signed(values):
     return max(values, key=abs)
 
 
-def measure(folder, header, workers=4):
+def measure(folder, header, workers=1):
     """OTA offsets of every seed at the summing nodes, and Cs and Cps of int1, at the header's corner."""
     folder = Path(folder)
     with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, os.cpu_count() or 1))) as pool:
@@ -106,7 +106,7 @@ def measure(folder, header, workers=4):
     return offsets, cs, cps
 
 
-def seeded_offsets(folder, header=None, workers=4):
+def seeded_offsets(folder, header=None, workers=1):
     """Input-referred offsets in volts of the seeded samples at the header's corner, signed as measured,
     and the worst of them. Raises BenchError when a simulation fails."""
     header = header if header is not None else Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -119,7 +119,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     try:
-        offsets, cs, cps = measure(folder, header, int(os.environ.get("OTA_OFFSET_WORKERS", "4")))
+        offsets, cs, cps = measure(folder, header, int(os.environ.get("OTA_OFFSET_WORKERS", "1")))
         worst_mv, percent = summary(offsets, cs, cps)
     except bench.BenchError as error:
         print(f"ota_offset: {error}", file=sys.stderr)

@@ -60,6 +60,8 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   fiftieth of the saved window, 8 ps, and a seed took 100 s. A 0.1 ns maximum step reads the same
   offset to 0.5 uV (seed 8 at ff_hot: -0.64808, -0.64847 and -0.64801 mV at 8 ps, 50 ps and 100 ps)
   in a twelfth of the time.
+- The ota_offset bench ran its ten samples on four threads, so each of its runs took four cores where
+  signoff counts one. It now runs them one after another unless OTA_OFFSET_WORKERS says otherwise.
 - Scratch ngspice runs must read signoff's .spiceinit (ngbehavior=hsa), or the mismatch draws differ
   from the bench's.
 

@@ -86,6 +86,7 @@ def deck(header_path, netlist_path, windows, steps):
                   f"x{k} inp{k} inn{k} {TAPS[k]} {TAPS[6 - k]} strb nbias vrefp outp{k} outn{k} vdda 0 flats_strongarm",
                   f"cl{k}p outp{k} 0 8f",
                   f"cl{k}n outn{k} 0 8f"]
+    lines.append(".options klu")
     control = [".control", "set num_threads=1"]
     for k, (low, high) in enumerate(windows):
         control += [f"let lo{k} = {low}", f"let hi{k} = {high}"]

@@ -1,4 +1,5 @@
 import cmath
+import itertools
 import math
 import os
 import re
@@ -24,7 +25,6 @@ T_INTEGRATE = 212e-9
 # LOOP BREAKS
 # the differential loop is opened at the OTA inputs, the CM loop at its vcmfb pin
 BREAK = """\
-{name} brk_p brk_n {outp} {outn} brk_cm {rest}
 vzp brk_p {inp} dc 0 ac 0 0
 vzn brk_n {inn} dc 0 ac 0 180
 izp 0 brk_p dc 0 ac 0 0
@@ -32,6 +32,8 @@ izn 0 brk_n dc 0 ac 0 180
 vzc brk_cm {vcmfb} dc 0 ac 0 0
 izc 0 brk_cm dc 0 ac 0 0
 """
+SUMMING = ("sump", "sumn")
+OPENED = {"sump": "brk_p", "sumn": "brk_n", "vcmfb": "brk_cm"}
 
 SOURCES = """\
 * SUPPLIES AND REFERENCES
@@ -112,22 +114,103 @@ class BenchError(Exception):
 
 def with_break(path):
     """The integrator's subcircuit with its OTA instance opened for injection."""
-    text = re.sub(r"\n\+", " ", path.read_text())
+    return opened_instance(Path(path).read_text(), Path(path).name)
+
+
+def opened_instance(text, where):
+    text = re.sub(r"\n\+", " ", text)
     pattern = r"(?im)^(x\S*)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*\bflats_ota(?:_core)?\b.*)$"
     found = list(re.finditer(pattern, text))
     if len(found) != 1:
-        raise BenchError(f"{path.name} must hold exactly one flats_ota instance, found {len(found)}")
+        raise BenchError(f"{where} must hold exactly one flats_ota instance, found {len(found)}")
     name, inp, inn, outp, outn, vcmfb, rest = found[0].groups()
-    opened = BREAK.format(name=name, inp=inp, inn=inn, outp=outp, outn=outn, vcmfb=vcmfb, rest=rest).rstrip("\n")
+    opened = f"{name} brk_p brk_n {outp} {outn} brk_cm {rest}\n" + BREAK.format(inp=inp, inn=inn, vcmfb=vcmfb).rstrip("\n")
     return text[:found[0].start()] + opened + text[found[0].end():]
+
+
+def opened_flat(block):
+    """An extracted, flat flats_int1 opened at the same points: every finger gated by sump or sumn moves to
+    brk_p or brk_n, every gate on vcmfb to brk_cm, and the sources of BREAK go in before .ends."""
+    lines = re.sub(r"\n\+", " ", block).splitlines()
+    moved = {"sump": [], "sumn": [], "vcmfb": []}
+    tails = set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or not re.match(r"(?i)[xm]", words[0]):
+            continue
+        positional = list(itertools.takewhile(lambda word: "=" not in word, words))
+        model, nodes = positional[-1].lower(), [node.lower() for node in positional[1:-1]]
+        if not model.startswith("sky130_fd_pr__"):
+            if set(nodes) & set(moved):
+                raise BenchError(f"{words[0]} of flats_int1 is an instance of {positional[-1]}, so the netlist is not flat")
+            continue
+        if len(nodes) != 4 or not re.search(r"__[np]fet", model) or nodes[1] not in moved:
+            continue
+        drain, gate, source, body = nodes
+        if gate in SUMMING:
+            if "pfet" not in model or body not in (drain, source):
+                raise BenchError(f"{words[0]} of flats_int1 has its gate on {gate} but is a {model} from {drain} to "
+                                 f"{source} with body {body}, not a PMOS input finger")
+            tails.add(body)
+        moved[gate].append(words[0])
+        words[2] = OPENED[gate]
+        lines[index] = " ".join(words)
+
+    for net in (*SUMMING, "vcmfb"):
+        if not moved[net]:
+            raise BenchError(f"no device of the extracted flats_int1 has its gate on {net}")
+    if len(moved["sump"]) != len(moved["sumn"]):
+        raise BenchError(f"the extracted flats_int1 has {len(moved['sump'])} input fingers on sump and "
+                         f"{len(moved['sumn'])} on sumn")
+    if len(tails) != 1:
+        raise BenchError(f"the input fingers of the extracted flats_int1 sit on {len(tails)} tails ({', '.join(sorted(tails))})")
+
+    end = next((k for k in range(len(lines) - 1, -1, -1) if re.match(r"(?i)\.ends\b", lines[k])), None)
+    if end is None:
+        raise BenchError("the extracted flats_int1 has no .ends")
+    sources = BREAK.format(inp="sump", inn="sumn", vcmfb="vcmfb").splitlines()
+    return "\n".join(lines[:end] + sources + lines[end:])
+
+
+def expanded(path, seen=()):
+    """A netlist with every .include read in, so that a cell defined in an included file is found too."""
+    path = Path(path)
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    if not path.exists():
+        raise BenchError(f"the netlist {path} is missing")
+
+    def read(found):
+        name = Path(found[2])
+        return expanded(name if name.is_absolute() else path.parent / name, (*seen, path))
+
+    return re.sub(r"(?im)^\.include[ \t]+([\"']?)(\S+?)\1[ \t]*$", read, path.read_text())
+
+
+def cells(netlist):
+    """The deck's cells with int1 opened: the netlist's own flats_int1, extracted or schematic, else
+    spice/flats_int1.spice. Int2 always comes from its schematic."""
+    text = expanded(netlist)
+    second = with_break(ROOT / "spice" / "flats_int2.spice")
+    found = list(re.finditer(r"(?ims)^\.subckt[ \t]+flats_int1\b.*?^\.ends\b[^\n]*", text))
+    if not found:
+        return [f'.include "{netlist}"', with_break(ROOT / "spice" / "flats_int1.spice"), second]
+    if len(found) > 1:
+        raise BenchError(f"{Path(netlist).name} defines flats_int1 {len(found)} times")
+
+    # ngspice keeps the first definition of a subcircuit, so an opened copy placed after the netlist's
+    # own would be ignored; the netlist's flats_int1 is opened where it stands
+    block = found[0][0]
+    schematic = re.search(r"(?im)^x.*\bflats_ota(?:_core)?\b", re.sub(r"\n\+", " ", block))
+    opened = opened_instance(block, "flats_int1 of the netlist") if schematic else opened_flat(block)
+    return [text[:found[0].start()] + opened + text[found[0].end():], second]
 
 
 def circuit(extra, clock=CLOCK, reset=RESET, stimulus=BALANCED, selection=BALANCED_SELECTION, load=True, header=None):
     """A deck body: models, cells, both integrators with their loops opened (sources at zero), and the bench."""
     header = header or os.environ["SIGNOFF_HEADER"]
-    parts = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    parts = [f'.include "{header}"', *cells(os.environ["SIGNOFF_NETLIST"])]
     parts += [f'.include "{ROOT / "spice" / name}"' for name in LEVELS]
-    parts += [with_break(ROOT / "spice" / name) for name in ("flats_int1.spice", "flats_int2.spice")]
     top = SOURCES.format(clock=clock, reset=reset, stimulus=stimulus, selection=selection, vdd="{vdd}", vddd="{vddd}")
     parts += [top, INT1, LOAD if load else "", extra]
     return "\n".join(parts)

@@ -73,36 +73,63 @@ def amplifier(folder, voltages):
 
 
 def capacitances(folder, voltages):
-    """Capacitance at the summing node and at the Cs top plates in the hold phase, every other node an AC ground.
-    C = -Im(i)/(2 pi f) of the source that holds the node."""
-    probes = {}
+    """Charges in the hold phase, every node held by a source and so an AC ground, with one pair of nodes
+    driven differentially (p at +1, n at -1): the summing nodes, then the Cs top plates. Q = -Im(i)/(2 pi f)
+    of the source that holds each node."""
+    pairs, reads = {}, {}
     for name, entry in INTEGRATORS.items():
-        instance = entry["instance"]
-        probes[f"{name}_sum"] = f"{instance}.sump"
-        probes[f"{name}_top"] = f"{instance}.topp"
-    lines, control = [], ["set num_threads=1", "op"]
+        instance, (outp, outn) = entry["instance"], entry["outputs"]
+        pairs[f"{name}_sum"] = (f"{instance}.sump", f"{instance}.sumn")
+        pairs[f"{name}_top"] = (f"{instance}.topp", f"{instance}.topn")
+        reads[f"{name}_sum"] = {"sum": f"{instance}.sump", "top": f"{instance}.topp", "out": outp}
+        reads[f"{name}_top"] = {"top": f"{instance}.topp", "out": outp}
     kept = {node: volts for node, volts in voltages.items()
             if node not in bench.DRIVEN and not re.search(r"(^|\.)brk_", node)}
-    missing = [node for node in probes.values() if node not in kept]
+    wanted = {node for pair in pairs.values() for node in pair} | {node for read in reads.values() for node in read.values()}
+    missing = sorted(wanted - set(kept))
     if missing:
         raise bench.BenchError(f"no settled voltage for {', '.join(missing)}")
+
+    lines, control = [], ["set num_threads=1", "op"]
     for number, (node, volts) in enumerate(sorted(kept.items())):
         lines.append(f"vpin{number} {node} 0 dc {volts:.9g} ac 0")
     source = {node: f"vpin{number}" for number, node in enumerate(sorted(kept))}
     lines.append("vunit unit 0 dc 0 ac 0")
     lines.append("xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85")
-    for key, node in [*probes.items(), ("unit", "unit")]:
-        name = source.get(node, "vunit")
-        control += [f"alter @{name}[acmag] = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                    f"let c_{key} = -imag(i({name}))/(2*pi*{FREQUENCY:g})", f'echo "c_{key} = $&c_{key}"',
-                    f"alter @{name}[acmag] = 0"]
+    sweep = f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"
+
+    def echo(key, name):
+        return [f"let c_{key} = -imag(i({name}))/(2*pi*{FREQUENCY:g})", f'echo "c_{key} = $&c_{key}"']
+
+    for drive, (positive, negative) in pairs.items():
+        plus, minus = source[positive], source[negative]
+        control += [f"alter @{plus}[acmag] = 1", f"alter @{minus}[acmag] = 1", f"alter @{minus}[acphase] = 180", sweep]
+        for read, node in reads[drive].items():
+            control += echo(f"{drive}_{read}", source[node])
+        control += [f"alter @{plus}[acmag] = 0", f"alter @{minus}[acmag] = 0", f"alter @{minus}[acphase] = 0"]
+    control += ["alter @vunit[acmag] = 1", sweep, *echo("unit", "vunit")]
     deck = bench.circuit("\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n",
                          clock="vclk clk_s 0 0", reset="vrstn rstn_s 0 {vdd}", stimulus=STIMULUS, selection=SELECTION)
     log = bench.run("* ota_char: capacitances in p1\n" + deck, "caps_p1", folder)
     found = {name: float(value) for name, value in re.findall(r"(?m)^c_(\w+) = (\S+)$", log)}
-    if len(found) != len(probes) + 1 or not all(value > 0 for value in found.values()):
-        raise bench.BenchError(f"capacitance probes gave {found}")
+    expected = {f"{drive}_{read}" for drive in pairs for read in reads[drive]} | {"unit"}
+    if set(found) != expected:
+        raise bench.BenchError(f"capacitance probes gave {sorted(found)}, not {sorted(expected)}")
     return found
+
+
+def parasitics(caps, name, units):
+    """Ci, Cs, Cpi and Cps of one integrator as the charge balance from p1 to p2 sees them. Ci is all that
+    couples the summing node and top plate to outp less what couples them to outn, so wiring in parallel
+    with Ci counts as Ci. Coupling between the summing node and its own top plate is left out of Cpi and
+    Cps, since p2 joins the two plates; coupling to the other side counts twice."""
+    ci = -(caps[f"{name}_sum_out"] + caps[f"{name}_top_out"])
+    cs = units * caps["unit"]
+    cpi = caps[f"{name}_sum_sum"] + caps[f"{name}_sum_top"] - ci
+    cps = caps[f"{name}_top_top"] + caps[f"{name}_sum_top"] - cs
+    if not all(value > 0 for value in (ci, cs, caps[f"{name}_sum_sum"], caps[f"{name}_top_top"])):
+        raise bench.BenchError(f"{name}: Ci {ci:.4g} F, Cs {cs:.4g} F, and the self terms must be positive")
+    return ci, cs, cpi, cps
 
 
 def main():
@@ -111,23 +138,23 @@ def main():
         rates, names, rows = transient(folder)
         gains = amplifier(folder, bench.at_time(names, rows, T_INTEGRATE))
         caps = capacitances(folder, bench.at_time(names, rows, T_HOLD))
+        plates = {name: parasitics(caps, name, entry["units"]) for name, entry in INTEGRATORS.items()}
     except bench.BenchError as error:
         print(f"ota_char: {error}", file=sys.stderr)
         return 1
 
     slew = min(abs(rates["fall"]), abs(rates["rise"]))
     print(f"ota1_slew_v_per_us = {slew / 1e6:.4g}")
-    for number, (name, entry) in enumerate(INTEGRATORS.items(), start=1):
+    for number, name in enumerate(INTEGRATORS, start=1):
         figure = gains[name]
-        ci = cs = entry["units"] * caps["unit"]
-        cpi = caps[f"{name}_sum"] - ci
-        cps = caps[f"{name}_top"] - cs
+        ci, cs, cpi, cps = plates[name]
         a, b = leak(figure["a0"], ci, cs, cps, cpi)
         print(f"ota{number}_a0_db = {20 * math.log10(figure['a0']):.4g}")
         print(f"ota{number}_gbw_mhz = {figure['gbw'] / 1e6:.4g}")
         print(f"{name}_fc_mhz = {figure['fc'] / 1e6:.4g}")
         print(f"{name}_pm_deg = {figure['pm']:.4g}")
         print(f"{name}_ci_ff = {ci * 1e15:.4g}")
+        print(f"{name}_cs_ff = {cs * 1e15:.4g}")
         print(f"{name}_cpi_ff = {cpi * 1e15:.4g}")
         print(f"{name}_cps_ff = {cps * 1e15:.4g}")
         print(f"{name}_cp_ratio = {(cpi + cps) / ci:.4g}")

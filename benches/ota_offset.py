@@ -51,6 +51,7 @@ def one_seed(folder, header, seed):
     place.mkdir(exist_ok=True)
     (place / "header.spice").write_text(mismatch_header(header, seed))
     control = f"""
+.options klu
 .control
 set num_threads=1
 set filetype=ascii

@@ -64,6 +64,9 @@ xint2 x1p x1n g_x1p g_x1n x2p x2n vcm vcmi vbp2 vbc p1 p1b p1e p1eb p2 p2b rst r
 xsum inp inn x1p x1n x2p x2n ysp ysn g_inp g_inn g_x1p g_x1n g_x2p g_x2n vcm p2d p2db vdda vssa flats_summer
 xq ysp ysn vrefp vrefn strb t0 t1 t2 t3 t4 t5 t6 vdda vssa flats_quantizer
 
+* KLU for the transient only, because it breaks .noise
+.options klu
+
 .control
 save v(x1p) v(x1n) v(p2d) v(p2) v(x2p) v(x2n) v(vdda)
 tran 20p 220n

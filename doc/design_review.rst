@@ -175,7 +175,9 @@ Review of the first circuit
      - Runs without mismatch read below 0.01 mV, so there is no systematic part; the lean was in the
        draws. The reset left the summing nodes' common mode floating, which put the input pair near
        triode at ff_hot; each summing node now resets to VCMI. The pair is 480/0.18 and the mirrors
-       60/1 and 90/1 for the random part.
+       60/1 and 90/1 for the random part. The drawn integrator then added -2.8 mV of its own: p2b ran
+       beside one top plate only (1.02 fF against 0.005 fF). The n half of the top-plate switch row is
+       now the mirror image of the p half.
      - ``ota_offset`` (row ``ota1_offset``, 0.71 to 0.87% of FS) and ``dc``, which adds the worst
-       seeded offset of its corner to its error. ``dc`` then misses at four points, which stand in
-       ``signoff/pending``.
+       seeded offset of its corner to its error and meets 1.5% at every corner on the mirrored
+       layout (design notes, "Whole modulator").

@@ -32,6 +32,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("flats_int1")
 current = [top]
+mirror = [None]
 index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
@@ -39,7 +40,12 @@ def nm(value):
     return int(round(value * 200)) * 5
 
 
+def flipped(x):
+    return x if mirror[0] is None else 2 * mirror[0] - x
+
+
 def box(layer, x0, y0, x1, y1):
+    x0, x1 = flipped(x0), flipped(x1)
     current[0].shapes(index[layer]).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
 
 
@@ -76,16 +82,26 @@ SD = 0.31
 
 
 class Mos:
-    def __init__(self, name, kind, w, l, nf, d, g, s, b):
+    def __init__(self, name, kind, w, l, nf, d, g, s, b, flip=False):
         self.name, self.kind, self.w, self.l, self.nf = name, kind, w, l, nf
         self.d, self.g, self.s, self.b = d, g, s, b
+        self.flip = flip
         self.finger = w / nf
         self.length = nf * l + (nf + 1) * SD
         self.width = self.length + 0.75
         self.height = self.finger + 1.82
 
     def draw(self, x, y, source_pin=True):
-        """Lower left corner of the source bar at (x, y); returns the pins as (x, y, net)."""
+        """Lower left corner of the source bar at (x, y); returns the pins as (x, y, net).
+        A flipped device is drawn mirrored in its own width, with its gate pad on the left."""
+        mirror[0] = x + self.width / 2 if self.flip else None
+        self.bar = tuple(sorted((flipped(x), flipped(x + self.length))))
+        pins = self.draw_plain(x, y, source_pin)
+        pins = [(flipped(px), py, net) for px, py, net in pins]
+        mirror[0] = None
+        return pins
+
+    def draw_plain(self, x, y, source_pin):
         wf, l = self.finger, self.l
         base = y + 1.13
         box("diff", x, base, x + self.length, base + wf)
@@ -161,7 +177,8 @@ def ring(x0, y0, x1, y1, kind):
 # ISLANDS
 # a group of devices that share one body, in its own ring; kinds: p (n-well), n (substrate),
 # n_iso (p-well cut out of the substrate by 81/53), n_dnw (p-well in deep n-well)
-# Neighbours with one source net share a source bar under the gate pads, and only the first has a pin.
+# Neighbours with one source net share a source bar under the gate pads, and only the first has a pin
+# (the last, in a run of flipped devices, so that a mirrored half has its pins where the other has).
 GAP = 0.45
 MARGIN = 0.9
 
@@ -183,11 +200,15 @@ class Island:
             before = self.devices[k - 1] if k else None
             if before and ("lvt" in one.kind) != ("lvt" in before.kind):
                 position += 1.0
+            after = self.devices[k + 1] if k + 1 < len(self.devices) else None
             shared = before and before.s == one.s
-            pins += one.draw(position, bottom, source_pin=not shared)
+            if one.flip:
+                pin = not (after and after.flip and after.s == one.s)
+            else:
+                pin = not shared
+            pins += one.draw(position, bottom, source_pin=pin)
             if shared:
-                box("met1", end, bottom, position, bottom + 0.32)
-            end = position + one.length
+                box("met1", before.bar[1], bottom, one.bar[0], bottom + 0.32)
             position += one.width + GAP
         x0, y0 = left - MARGIN, bottom - MARGIN
         x1, y1 = position - GAP + MARGIN, bottom + self.height - 2 * (self.pad + 0.41) - MARGIN
@@ -319,14 +340,17 @@ for side, out in (("p", "outp"), ("n", "outn")):
 cmfb_n = [Mos("xcmfb", "nlvt", *CMFB_N, 1, plate, phase, end, "vssa") for plate, phase, end in cmfb_switches]
 cmfb_p = [Mos("xcmfb", "plvt", *CMFB_P, 1, plate, phase + "b", end, "vdda") for plate, phase, end in cmfb_switches]
 
+# The n half is the mirror image of the p half, so every clock pad faces the same net on both sides.
+# Drawn as a translated copy, the p2b pad of xdsn sat next to topn only (1.02 fF against 0.005 fF on
+# topp), and p2b's edge then left a different charge on each top plate every cycle.
 top_switches = [Mos("xtvp", "nlvt", *TOP_VCMI, 1, "topp", "p1e", "vcmi", "vcmi"),
                 Mos("xtsp", "nlvt", *TOP_SUM, 1, "topp", "p2", "sump", "vcmi"),
                 Mos("xdsp", "nlvt", *TOP_DUMMY, 1, "sump", "p2b", "sump", "vcmi"),
                 Mos("xrsp", "nlvt", *RESET_SUM, 1, "sump", "rst", "vcmi", "vcmi"),
-                Mos("xrsn", "nlvt", *RESET_SUM, 1, "sumn", "rst", "vcmi", "vcmi"),
-                Mos("xdsn", "nlvt", *TOP_DUMMY, 1, "sumn", "p2b", "sumn", "vcmi"),
-                Mos("xtsn", "nlvt", *TOP_SUM, 1, "topn", "p2", "sumn", "vcmi"),
-                Mos("xtvn", "nlvt", *TOP_VCMI, 1, "topn", "p1e", "vcmi", "vcmi")]
+                Mos("xrsn", "nlvt", *RESET_SUM, 1, "sumn", "rst", "vcmi", "vcmi", flip=True),
+                Mos("xdsn", "nlvt", *TOP_DUMMY, 1, "sumn", "p2b", "sumn", "vcmi", flip=True),
+                Mos("xtsn", "nlvt", *TOP_SUM, 1, "topn", "p2", "sumn", "vcmi", flip=True),
+                Mos("xtvn", "nlvt", *TOP_VCMI, 1, "topn", "p1e", "vcmi", "vcmi", flip=True)]
 reset_n = [Mos("xron", "nlvt", *RESET_OUT_N, 1, "outp", "rst", "outn", "vssa")]
 reset_p = [Mos("xrop", "plvt", *RESET_OUT_P, 1, "outp", "rstb", "outn", "vdda")]
 

@@ -161,13 +161,42 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   definition of a subcircuit, so these samples are of the extracted integrator, where the
   `ota_offset` bench reads the schematic one.
 - With the extracted first integrator `dc` misses at four of its eight points (clean-clone CI run of
-  this revision): at tt the error without mismatch is 1.316% at x = -0.5 and 0.707% at +0.5, where
-  the schematic gave 0.733% and 0.377% (with the 90 uA ladder). That is a gain error near 2% and an
-  offset near -0.3% of FS. The layout adds about 1% of gain error, whose cause is not found yet. The
-  extraction shows no coupling from a net whose swing follows the code or the input onto the top
-  plates or summing nodes, and the clocks' couplings (p1e 1.7 fF to sump against 0.1 fF to sumn)
-  rise and fall once a cycle. The next step is the same run with parts of the extracted netlist
-  replaced by their schematic, to find which part carries the gain error.
+  commit deada06): at tt the output without mismatch is x_out = -0.5132 at x = -0.5 and +0.4929 at
+  +0.5, an offset of -1.0% of FS (-6.1 mV at the input) and a gain 0.6% high. The schematic gave an
+  offset of -0.55% and the same gain. The gain follows from the references' 20 ohm pins and the
+  ladder's 64 uA, which lower the reference at the DAC by about 0.4%.
+- The offset that the layout adds came from one clock line. A coupling onto a summing node does not
+  matter, because the node never leaves Ci and the clocks come back to the same level every cycle. A
+  top plate is different: it is let go at the end of p1e and joined to the summing node until the end
+  of p2, so any net whose level differs between those two instants leaves C (V_B - V_A) in Ci every
+  cycle. The extraction of that layout gave 1.02 fF from p2b to topn and 0.005 fF to topp, because the
+  n half of the top-plate switch row was a translated copy of the p half and put xdsn's p2b gate pad
+  beside xtsn's drain. With p2b about 0.9 V lower at the end of p2 than at the end of p1e, that is
+  0.9 fC a cycle on one side, or 2.6 mV at the input against 350 fF of Cs. The n half is now drawn as
+  the mirror image of the p half, with its shared source pins mirrored too (a first mirror left the
+  sumn pin off and gave p1e 0.77 fF more on topn). The extraction now gives p2b 0.144 and 0.006 fF,
+  p2 2.160 and 2.075 fF, and p1e within 0.05 fF on the two top plates.
+- `dc` on the mirrored layout (signoff sim at each corner, before the feedforward coefficients were set
+  again) gave, in % of FS with the worst seeded offset counted:
+
+  | corner | x = -0.5 | x = +0.5 | without mismatch, x = -0.5 | worst seeded offset |
+  |---|---|---|---|---|
+  | tt | 1.270 | 0.716 | 0.620 | 0.650 |
+  | ss_cold | 0.971 | 0.572 | 0.456 | 0.515 |
+  | ss_hot | 1.120 | 0.666 | 0.517 | 0.603 |
+  | ff_hot | 1.376 | 0.781 | 0.634 | 0.743 |
+
+  The offset without mismatch is now -0.34% of FS at tt, near the schematic's -0.24%, and the gain
+  stays 0.5 to 0.7% high from the reference drop. The worst seeded offset moved too (0.505% at tt
+  before): the extracted netlist changed with the layout, so each seed draws another sample.
+
+- With each integrator's own -2 dBFS window, overload recovery took 21 and 23 cycles at ff_hot. The
+  feedforward coefficients were still those of the first, smaller OTA1, so the loop ran with c1 and
+  c2 off its integrators. They are now set from `ota_char` at tt on the extracted first integrator
+  (A0 = 90.97, Ci 358.2 fF, Cps 82.2 fF, Cpi 666.6 fF, so b1 = 0.935), with the ladder's c1 and c2
+  equal to the summer's and `benches/quantizer_step.sp` written again. `overload` then recovers in 10
+  and 9 cycles at ff_hot, 10 and 10 at tt, 9 and 7 at ss_cold and 12 and 11 at ss_hot (x = -1.25 and
+  +1.25, signoff sim at each corner).
 
 ## Crossings of the ranges
 
@@ -200,6 +229,12 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 - The first circuit fault set the OTA mirror length to 5 um. At ss_cold the stab bench then stopped on
   a common-mode loop that is regenerative at low frequency, which is no catch. The bench now reports
   such a loop as -180 deg of margin, and the fault is a 2 um mirror.
+- Once `stab` opened the extracted first integrator, the fault, which patched only the schematic OTA,
+  no longer reached it. It now types the 2 um in the schematic and in the layout script alike, and the
+  GDS is redrawn. The extracted integrator has about 13 deg more margin than its schematic (63.8 deg
+  at tt against 50.2), because the wiring on the summing nodes lowers its crossover, and with the
+  2 um mirrors it still keeps 47.7 deg at tt, 46.4 at ss_cold and 50.6 at ss_hot. The fault is not
+  caught any more and stands in `signoff/pending` as a miss.
 
 ## DWA logic and co-simulation
 
@@ -223,3 +258,12 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 - A whole-modulator run without the d_cosim library prints an error and carries on with the DWA outputs
   low, which makes D and the DAC agree trivially. signoff voids such a run, and `make build` builds the
   library first.
+- The whole CI is over its time because of the whole-modulator cycles, not the step cap. On the dc deck
+  at tt, 10 cycles with the schematic first integrator took 10738 Newton iterations at a 0.2 ns cap,
+  11138 at 0.4 ns and 10970 at 1 ns (fewer time points, more iterations each), so a larger cap would
+  save nothing. Gear integration took 14999, and trtol 3 or itl4 30 changed nothing. Only reltol 2e-3
+  cut them, by 20%, and it is not taken, because it loosens every figure of the project.
+- The extracted first integrator makes a cycle about 1.5 times as dear: the same 10 cycles took 80.3 s
+  with it and 52.6 s with the schematic, run side by side with the same iteration count. Its netlist
+  holds 360 transistors where the schematic has 219 (every finger is a device, and the dummies stay),
+  and 2598 coupling capacitors on 126 nets, which also double the matrix factor time.

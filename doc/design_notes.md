@@ -6,15 +6,20 @@ named bench at the named corner.
 ## Feedforward coefficients
 
 The summer's ratio comes from `tools/leak.py` on the tt figures of the `ota_char` bench, kept in
-`doc/leak_figures.toml`. That run gave A0 = 37.0 dB (OTA1) and 34.6 dB (OTA2), Cpi1 = 186.8 fF,
-Cps1 = 17.7 fF, Cpi2 = 28.7 fF and Cps2 = 8.4 fF. The tool gave:
+`doc/leak_figures.toml`. The bench now reads the drawn first integrator from its extraction. That run
+gave A0 = 39.2 dB (OTA1) and 34.5 dB (OTA2), Ci1 = 358.2 fF, Cpi1 = 666.6 fF, Cps1 = 82.2 fF,
+Cpi2 = 29.0 fF and Cps2 = 8.4 fF. The tool gave:
 
 | figure | value |
 |---|---|
-| a1, b1 | 0.98570, 0.96482 |
-| a2, b2 | 0.98117, 0.95992 |
-| c1 | 2.0386 |
-| c2 | 1.0395 |
+| a1, b1 | 0.98731, 0.93529 |
+| a2, b2 | 0.98094, 0.95941 |
+| c1 | 2.1044 |
+| c2 | 1.0723 |
+
+The schematic of the larger OTA1 had given c1 = 2.0386 and c2 = 1.0395, which the summer kept until
+the extraction existed. `benches/quantizer_step.sp` was written again for these ratios with
+gs = 0.13667 (the measured static gs at tt is 0.13427).
 
 The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until these figures existed.
 
@@ -197,6 +202,16 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   equal to the summer's and `benches/quantizer_step.sp` written again. `overload` then recovers in 10
   and 9 cycles at ff_hot, 10 and 10 at tt, 9 and 7 at ss_cold and 12 and 11 at ss_hot (x = -1.25 and
   +1.25, signoff sim at each corner).
+- The overload itself is over by cycle 8 at every corner: both states saturate near 1.6 V, x1 slews
+  back at about 0.57 V a cycle and x2 follows in 2 to 3 cycles. Later counts come from the idle
+  pattern at zero input, whose peaks brush the windows; the ff_hot miss was x1 at 0.13261 V against a
+  0.13251 V window in cycle 23. With the new ratios x2 still comes within 0.7 mV of its window at tt,
+  so the figure rests on a thin margin.
+- Per-cycle traces of the same runs give int2 a leak of 5 to 9.5% at ff_hot and about 4% at ss_hot,
+  against 2.3% from `ota_char` at ff_hot. At each fall of p1 its output common mode drops from 0.90 to
+  0.35 V and its summing node goes to -0.25 V, and charge is lost in the next p2. A likely cause, not
+  yet confirmed, is the bootstrap's bottom-plate switch to VSSA turning on while the switch to the
+  input still conducts. It stands in `signoff/pending` as int2_leak_hot.
 
 ## Crossings of the ranges
 

@@ -73,7 +73,7 @@ Rows of the project's own, from the block budgets and the design review:
 | DAC unit sigma, 10 samples of 7 units a side (%) | <= 0.1, tt | 0.0994 | | | | kit model | dac_units |
 
 Bold figures miss their limit and are listed in `signoff/pending`, with the attempts made. The drawn
-first integrator is 193.2 by 178.8 um, passes KLayout's and Magic's DRC and matches its schematic in
+first integrator is 196.8 by 198.8 um, passes KLayout's and Magic's DRC and matches its schematic in
 LVS (`signoff/flats_int1.toml`). Its picture is in `doc/plots/flats_int1_layout.png`.
 
 ![flats_int1 layout](doc/plots/flats_int1_layout.png)

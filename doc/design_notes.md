@@ -213,6 +213,28 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   yet confirmed, is the bootstrap's bottom-plate switch to VSSA turning on while the switch to the
   input still conducts. It stands in `signoff/pending` as int2_leak_hot.
 
+## CMFB plates and the clocks
+
+- After the N half of the top-plate switch row was drawn mirrored, `startup` gave 29 cycles at every
+  corner: int1's output common mode sat 79 to 122 mV above VCM (tt 110 mV), against 24 to 42 mV
+  before and within 2 mV on the schematic. Side-by-side runs at tt (`signoff sim ... startup`) of the
+  same circuit with the earlier layout, with the new one and with the schematic gave 5, 29 and 5
+  cycles.
+- Cause: each CMFB plate that joins vcmfb (cm_fap, cm_fan in p2, cm_fbp, cm_fbn in p1) meets the
+  clock lines at the end of its two phases at opposite levels. Its coupling leaves
+  (C(p1) - C(p2) - C(p1b) + C(p2b)) x VDDA on vcmfb each cycle, with opposite signs for the two sets,
+  and the loop settles where the plates' charge balances, so the output common mode moves by the net
+  charge over the four 18 fF plates. Summed from the extracted netlists, set a less set b came to
+  1.7 fF before (43 mV predicted, 42 mV simulated) and 5.2 fF after the mirrored row (129 mV predicted,
+  110 mV simulated): the channel packing had moved a p2 track next to cm_fbp.
+- Fix: the four plates take shielded tracks between vssa lines and straps left of the rows, like
+  the summing nodes. The net coupling is now 0.02 fF and the four plates' clock couplings agree to
+  0.1 fF. `startup` gives 6 cycles at tt (+26 mV), 5 at ss_cold (+33 mV) and 6 at ff_hot (+9 mV);
+  `dc` at ff_hot, x = -0.5, went from 1.50% to 1.05% of FS (offset included); flats_int1 passes DRC
+  and LVS and settles in 10.26 ns at tt (`signoff run signoff/flats_int1.toml`). The shields add 24
+  to 46 fF from each plate to vssa. That parasitic leaves Cp (vbc - vcmfb) of charge on each plate,
+  a likely source of the common mode that remains, which was not measured.
+
 ## Crossings of the ranges
 
 `make crossings` runs each block's shortest bench from crossings/flats_crossings.toml, outside CI, at
@@ -231,10 +253,12 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 | startup, cycles | <= 16 | 6 | **28** | 6 |
 | startup, dac_mismatch_cycles | 0 | 0 | 0 | 0 |
 
-- At ss_passives_low the start-up transient is over after about 10 cycles, but int1's output common
-  mode then stays 47 to 52 mV above VCM, against the bench's 50 mV window. It is a static residue of
-  the switched-capacitor CMFB, whose common-mode loop gain is about 20 dB (`stab`, ss_cold). It is
-  listed in `signoff/pending`.
+- At ss_passives_low the start-up transient was over after about 10 cycles, but int1's output common
+  mode then stayed 47 to 52 mV above VCM, against the bench's 50 mV window. The cause was the clock
+  coupling of the drawn CMFB plates (next section, "CMFB plates and the clocks"). With those plates
+  shielded, `signoff sim crossings/flats_crossings.toml startup --corner ss_passives_low` gives 5
+  cycles, with int1's common mode 36 to 46 mV above VCM from cycle 10 on. The other figures of the
+  table are of the layout before that change and were not run again.
 
 ## Planted faults
 

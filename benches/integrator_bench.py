@@ -212,7 +212,8 @@ def circuit(extra, clock=CLOCK, reset=RESET, stimulus=BALANCED, selection=BALANC
     parts = [f'.include "{header}"', *cells(os.environ["SIGNOFF_NETLIST"])]
     parts += [f'.include "{ROOT / "spice" / name}"' for name in LEVELS]
     top = SOURCES.format(clock=clock, reset=reset, stimulus=stimulus, selection=selection, vdd="{vdd}", vddd="{vddd}")
-    parts += [top, INT1, LOAD if load else "", extra]
+    # KLU for the transients and the AC sweeps alike; no noise analysis runs on this circuit
+    parts += [top, INT1, LOAD if load else "", ".options klu", extra]
     return "\n".join(parts)
 
 

@@ -32,44 +32,43 @@ corner the coefficients were set for (tt), and the signal transfer function is 1
 ## Results
 
 Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in the
-clean-clone CI run of this revision, bench and corner as named. The first integrator (flats_int1) is
-drawn, and every bench that holds it (dc, overload, startup, settle) simulates its Magic extraction
-(capacitance only) with the other blocks as schematics. The benches that open OTA1's loop (stab,
-ota_char) or read its offset (ota_offset), and the headroom bench, use its schematic. The settling
-row has both. The model and the logic flow are not built yet, so their rows stand in
-`signoff/pending`.
+clean-clone CI run of revision 9c470e0 (`.ci/run`, exit 0), bench and corner as named. The first
+integrator (flats_int1) is drawn, and every bench that holds it (dc, overload, startup, settle, stab,
+ota_char) simulates its Magic extraction (capacitance only) with the other blocks as schematics. The
+offset samples (ota_offset, and those inside dc) and the headroom bench use its schematic. The model
+and the logic flow are not built yet, so their rows stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
-| DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | **1.82** / 1.21 | 1.38 / 0.92 | **1.58** / 0.97 | **2.21** / **1.52** | extracted int1 | dc |
-| Analog power (mW) | <= 5, tt | 2.18 | 1.72 | 1.96 | 2.73 | extracted int1 | dc |
-| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.19 | 9.80 | 9.93 | 9.19 | extracted int1 | settle |
+| DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | 1.13 / 0.63 | 0.80 / 0.43 | 0.84 / 0.51 | 1.05 / 0.67 | extracted int1 | dc |
+| Analog power (mW) | <= 5, tt | 2.18 | 1.71 | 1.96 | 2.73 | extracted int1 | dc |
+| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.26 | 9.91 | 9.99 | 9.27 | extracted int1 | settle |
 | Settling of int1, schematic (ns) | | 7.87 | 7.29 | 9.23 | 8.84 | schematic | settle |
-| Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 10 / 8 | 7 / 19 | 7 / 14 | **21** / **23** | extracted int1 | overload |
-| Phase margin int1, lower of both phases (deg) | >= 45 | 50.2 | 49.9 | 54.7 | 52.4 | schematic | stab |
-| Phase margin int2, lower of both phases (deg) | >= 45 | 82.6 | 85.5 | 88.7 | 81.8 | schematic | stab |
-| Phase margin of the CM loops, lowest (deg) | >= 45 | 92.8 | 82.6 | 91.1 | 93.6 | schematic | stab |
-| Start-up, ramp and mid-run reset (cycles) | <= 16 | 5 | 5 | 5 | 7 | extracted int1 | startup |
+| Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 7 / 10 | 11 / 7 | 10 / 7 | 8 / 13 | extracted int1 | overload |
+| Phase margin int1, lower of both phases (deg) | >= 45 | 63.5 | 61.7 | 66.4 | 66.7 | extracted int1 | stab |
+| Phase margin int2, lower of both phases (deg) | >= 45 | 82.8 | 85.7 | 88.9 | 82.0 | extracted int1 | stab |
+| Phase margin of the CM loops, lowest (deg) | >= 45 | 89.1 | 80.4 | 85.8 | 92.4 | extracted int1 | stab |
+| Start-up, ramp and mid-run reset (cycles) | <= 16 | 6 | 5 | 6 | 6 | extracted int1 | startup |
 | Peak SNDR, SFDR, model agreement | | not built | | | | model | model |
 
-The schematic settling figures are from `signoff sim signoff/flats.toml settle --schematic` on the same
-circuit. In `dc` the error without mismatch is 1.32 / 0.71% at tt and the worst seeded offset of the
-extracted first integrator 0.51%. The overload windows, each integrator's largest state over one
-period of a -2 dBFS tone, are 0.138 V (x1) and 0.090 V (x2) at tt.
+The schematic settling figures are from `signoff sim signoff/flats.toml settle --schematic` on the
+same circuit. In `dc` at tt the error without mismatch is 0.65 / 0.14% and
+the worst seeded OTA1 offset 0.48% of FS. The overload windows, each integrator's largest state over
+one period of a -2 dBFS tone, are 0.143 V (x1) and 0.094 V (x2) at tt.
 
 Rows of the project's own, from the block budgets and the design review:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
 | Cycles with D unlike the DAC units (dc, overload, startup) | 0 | 0 | 0 | 0 | 0 | extracted int1 | dc, overload, startup |
-| 1 - a of int1 | <= 0.054 | 0.0107 | 0.0097 | 0.0130 | 0.0126 | schematic | ota_char |
-| 1 - a of int2 | <= 0.054 | 0.0188 | 0.0177 | 0.0226 | 0.0220 | schematic | ota_char |
-| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.247 | 0.219 | 0.212 | 0.284 | schematic | ota_char |
+| 1 - a of int1 | <= 0.054 | 0.0125 | 0.0112 | 0.0150 | 0.0149 | extracted int1 | ota_char |
+| 1 - a of int2 | <= 0.054 | 0.0188 | 0.0178 | 0.0228 | 0.0219 | extracted int1 | ota_char |
+| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.242 | 0.219 | 0.212 | 0.278 | extracted int1 | ota_char |
 | OTA1 offset, worst of 10 seeds, input-referred (% of FS) | <= 1.0 | 0.836 | 0.714 | 0.815 | 0.874 | schematic | ota_offset |
 | Bootstrapped switch resistance, 0.45 to 1.35 V (kohm) | <= 2, ss_cold | | 0.439 | | | schematic | switch |
 | Switch headroom over the rule, signal / fixed nodes (V) | >= 0, ss_cold | | **-0.253** / 0.073 | | | schematic | headroom |
 | Quantizer decisions at thresholds +-2 mV, wrong | 0 | 0 | 0 | | 0 | schematic | quantizer_step |
-| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | 0.0933 | | | | schematic | comparator_offset |
+| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | 0.0942 | | | | schematic | comparator_offset |
 | DAC unit sigma, 10 samples of 7 units a side (%) | <= 0.1, tt | 0.0994 | | | | kit model | dac_units |
 
 Bold figures miss their limit and are listed in `signoff/pending`, with the attempts made. The drawn
@@ -118,34 +117,35 @@ listed in `signoff/pending`, which CI prints.
 ## Simulation cost
 
 The whole modulator holds about 700 transistors of the kit and the DWA logic through d_cosim. Its decks
-run KLU with a 0.2 ns maximum step. A cycle costs 4.2 s of one core at tt, the difference of a 10-cycle run
-(48.3 s of analysis) and a 40-cycle run (173.8 s) of the dc deck, made side by side on an otherwise idle
-machine after the CI run below. That is over the 2.3 s that the architecture budgets.
+run KLU with a 0.2 ns maximum step. A cycle costs 4.2 s of one core at tt on the schematic, the
+difference of a 10-cycle run (48.3 s of analysis) and a 40-cycle run (173.8 s) of the dc deck, made
+side by side on an otherwise idle machine; that is over the 2.3 s that the architecture budgets.
 
-The clean-clone run of `.ci/run` of this revision took 71.5 minutes of wall time on 8 cores and 458
-CPU-minutes (`time`), with the unit tests, both sign-off configurations and their planted faults. The
-CPU-minutes of each bench over its corners, from `tools/cost_table.py` on that run's folders (each run
-is one thread, so its wall time is its CPU time), were:
+The clean-clone run of `.ci/run` of revision 9c470e0 took 46.5 minutes of wall time on 8 cores and
+281 CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests, both sign-off
+configurations and their planted faults. The CPU-minutes of each bench over its corners, from
+`tools/cost_table.py` on that run's folders (each run is one thread, so its wall time is its CPU time),
+were:
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| dc (144 cycles, and 10 offset samples) | 8 | 192.3 |
-| overload (125 cycles) | 8 | 99.1 |
-| settle, signoff/flats.toml | 4 | 27.4 |
-| settle, signoff/flats_int1.toml | 3 | 19.1 |
-| ota_char | 4 | 25.2 |
-| startup (57 cycles) | 4 | 23.9 |
-| stab | 4 | 22.2 |
-| comparator_offset | 1 | 11.7 |
-| quantizer_step | 3 | 7.8 |
-| ota_offset | 4 | 7.0 |
-| headroom, dwa, switch, dac_units | 4 | 2.6 |
-| rows in all | 47 | 438.5 |
+| dc (144 cycles, and 10 offset samples) | 8 | 85.8 |
+| overload (125 cycles) | 8 | 70.9 |
+| stab | 4 | 27.3 |
+| ota_char | 4 | 21.3 |
+| startup (57 cycles) | 4 | 14.3 |
+| settle, signoff/flats.toml | 4 | 9.8 |
+| settle, signoff/flats_int1.toml | 3 | 7.6 |
+| comparator_offset | 1 | 5.5 |
+| ota_offset | 4 | 4.9 |
+| quantizer_step | 3 | 4.3 |
+| headroom, dwa, switch, dac_units | 4 | 1.4 |
+| rows in all | 47 | 253.1 |
 
-The planted faults took 6.7 minutes of wall time. With eight runs at once a whole-modulator cycle costs
-about 7 s of one core, against about 4.2 s alone, so the runs slow each other down. The whole CI
-is over the 30 minutes that it aims at on 8 cores, and on 2 cores it would need about 230 minutes, over
-CI's limit of 120. This stands in `signoff/pending` as ci_time.
+The planted faults took 10.7 minutes of wall time, most of it `stab` at four corners on the copy with
+the 2 um mirror. The whole CI is over the 30 minutes that it aims at on 8 cores, and on 2 cores it
+would need about 140 minutes (281 CPU-minutes over 2), over the 110 it aims at. This stands in
+`signoff/pending` as ci_time.
 
 ## Repository
 

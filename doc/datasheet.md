@@ -4,9 +4,9 @@ FLATS is a second-order switched-capacitor delta-sigma modulator for the phase-c
 motor-inverter controller in SKY130. It samples at 40 MS/s, and with an oversampling ratio of 20 its
 signal band is 1 MHz. The output is a 3-bit code every cycle, to be filtered and decimated by the chip.
 
-This edition describes the transistor-level circuit with its first integrator drawn. The whole-modulator
-and settling figures below simulate the Magic extraction of flats_int1 (capacitance only) with the other
-blocks as schematics, with junction areas and estimated wire loads. The stability, leak and offset
+This edition describes the transistor-level circuit with its first integrator drawn. The whole-modulator,
+settling, stability and leak figures below simulate the Magic extraction of flats_int1 (capacitance
+only) with the other blocks as schematics, with junction areas and estimated wire loads. The offset
 figures are schematic. None is from silicon, and the real-number model that will give SNDR and SFDR is
 not built yet.
 
@@ -62,19 +62,19 @@ p1 still shrinks to 7.1 ns at ss_cold.
 
 ## Performance
 
-Figures from the full `signoff run` of the clean-clone CI run of this revision. Bold figures miss
+Figures from the full `signoff run` of the clean-clone CI run of revision 9c470e0. Bold figures miss
 their limit and stand in `signoff/pending`.
 
 | parameter | condition | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | **1.82** / 1.21 | 1.38 / 0.92 | **1.58** / 0.97 | **2.21** / **1.52** | extracted int1 |
-| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.18 | 1.72 | 1.96 | 2.73 | extracted int1 |
-| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 10.19 | 9.80 | 9.93 | 9.19 | extracted int1 |
-| Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS | <= 20 | 10 / 8 | 7 / 19 | 7 / 14 | **21** / **23** | extracted int1 |
-| Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 5 | 5 | 5 | 7 | extracted int1 |
-| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 50.2 / 82.6 | 49.9 / 85.5 | 54.7 / 88.7 | 52.4 / 81.8 | schematic |
-| Phase margin, CM loops (deg) | lowest | >= 45 | 92.8 | 82.6 | 91.1 | 93.6 | schematic |
-| 1 - a, int1 / int2 | leak | <= 0.054 | 0.011 / 0.019 | 0.010 / 0.018 | 0.013 / 0.023 | 0.013 / 0.022 | schematic |
+| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | 1.13 / 0.63 | 0.80 / 0.43 | 0.84 / 0.51 | 1.05 / 0.67 | extracted int1 |
+| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.18 | 1.71 | 1.96 | 2.73 | extracted int1 |
+| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 10.26 | 9.91 | 9.99 | 9.27 | extracted int1 |
+| Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS | <= 20 | 7 / 10 | 11 / 7 | 10 / 7 | 8 / 13 | extracted int1 |
+| Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 6 | 5 | 6 | 6 | extracted int1 |
+| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 63.5 / 82.8 | 61.7 / 85.7 | 66.4 / 88.9 | 66.7 / 82.0 | extracted int1 |
+| Phase margin, CM loops (deg) | lowest | >= 45 | 89.1 | 80.4 | 85.8 | 92.4 | extracted int1 |
+| 1 - a, int1 / int2 | leak | <= 0.054 | 0.012 / 0.019 | 0.011 / 0.018 | 0.015 / 0.023 | 0.015 / 0.022 | extracted int1 |
 | OTA1 offset, input-referred (% of FS) | worst of 10 seeds | <= 1.0 | 0.84 | 0.71 | 0.81 | 0.87 | schematic |
 | Peak SNDR, SFDR | model | >= 62 dB, >= 70 dBc | not built | | | | |
 

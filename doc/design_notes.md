@@ -212,6 +212,15 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   0.35 V and its summing node goes to -0.25 V, and charge is lost in the next p2. A likely cause, not
   yet confirmed, is the bootstrap's bottom-plate switch to VSSA turning on while the switch to the
   input still conducts. It stands in `signoff/pending` as int2_leak_hot.
+- A lone flats_bootstrap, fed from 0.9 V through 3 kohm with 300 fF on its input (about an OTA output
+  with the summer's load) and 80 fF on its gate, in a scratch ngspice deck with the header of each
+  corner, draws 148 fC from its input at each fall of p1 at ff_hot, 120 fC at tt and 96 fC at ss_cold,
+  and the input dips by 0.37, 0.31 and 0.26 V. At the fall of p1 the discharge path pulls the gate
+  down while the top PMOS (xpsw) still joins it to the boost capacitor, whose bottom plate the input
+  switch (xnin) still holds at the input; the capacitor's charge is drawn from the input until the
+  gate has fallen. Closing the bottom-plate switch to VSSA on p2 rather than p1b cuts the charge to
+  98, 81 and 37 fC. The rest needs xpsw off before the discharge begins, which the series pull-up of
+  its gate (xpoff1, xpoff2) does not give, since xpoff2 waits for the gate to fall. Not yet mended.
 
 ## CMFB plates and the clocks
 
@@ -306,3 +315,11 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   with it and 52.6 s with the schematic, run side by side with the same iteration count. Its netlist
   holds 360 transistors where the schematic has 219 (every finger is a device, and the dummies stay),
   and 2598 coupling capacitors on 126 nets, which also double the matrix factor time.
+- KLU in the decks of `stab` and `ota_char` (integrator_bench's circuit, transients and AC sweeps
+  alike) took stab at tt from 6.2 to 3.3 minutes and ota_char from 5.6 to 3.6, with the same figures
+  to the printed digit (pm 63.53, 82.82 and 89.14 deg; 1 - a 0.012478 and 0.018775), run side by side
+  with `signoff sim ... --corner tt` on this revision and on 9c470e0.
+- The clean-clone `.ci/run` of 9c470e0 took 46.5 minutes on 8 cores and 281 CPU-minutes, against 95
+  minutes for the revision before it, whose CI record gives 5728 s. That earlier run carried the
+  +110 mV common-mode error of x1 (the section on the CMFB plates); its per-bench times were not kept,
+  so which part of the difference that error made was not measured.

@@ -32,7 +32,8 @@ corner the coefficients were set for (tt), and the signal transfer function is 1
 ## Results
 
 Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in the
-clean-clone CI run of revision 9c470e0 (`.ci/run`, exit 0), bench and corner as named. The first
+clean-clone CI runs of revisions 9c470e0 and 99ccc1a (`.ci/run`, exit 0), which gave the same figures
+(99ccc1a adds KLU to stab and ota_char), bench and corner as named. The first
 integrator (flats_int1) is drawn, and every bench that holds it (dc, overload, startup, settle, stab,
 ota_char) simulates its Magic extraction (capacitance only) with the other blocks as schematics. The
 offset samples (ota_offset, and those inside dc) and the headroom bench use its schematic. The model
@@ -121,31 +122,33 @@ run KLU with a 0.2 ns maximum step. A cycle costs 4.2 s of one core at tt on the
 difference of a 10-cycle run (48.3 s of analysis) and a 40-cycle run (173.8 s) of the dc deck, made
 side by side on an otherwise idle machine; that is over the 2.3 s that the architecture budgets.
 
-The clean-clone run of `.ci/run` of revision 9c470e0 took 46.5 minutes of wall time on 8 cores and
-281 CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests, both sign-off
+The clean-clone run of `.ci/run` of revision 99ccc1a took 37.7 minutes of wall time on 8 cores and
+264 CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests, both sign-off
 configurations and their planted faults. The CPU-minutes of each bench over its corners, from
 `tools/cost_table.py` on that run's folders (each run is one thread, so its wall time is its CPU time),
 were:
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| dc (144 cycles, and 10 offset samples) | 8 | 85.8 |
-| overload (125 cycles) | 8 | 70.9 |
-| stab | 4 | 27.3 |
-| ota_char | 4 | 21.3 |
-| startup (57 cycles) | 4 | 14.3 |
-| settle, signoff/flats.toml | 4 | 9.8 |
-| settle, signoff/flats_int1.toml | 3 | 7.6 |
-| comparator_offset | 1 | 5.5 |
-| ota_offset | 4 | 4.9 |
-| quantizer_step | 3 | 4.3 |
-| headroom, dwa, switch, dac_units | 4 | 1.4 |
-| rows in all | 47 | 253.1 |
+| dc (144 cycles, and 10 offset samples) | 8 | 98.2 |
+| overload (125 cycles) | 8 | 67.1 |
+| startup (57 cycles) | 4 | 18.9 |
+| ota_char | 4 | 15.0 |
+| stab | 4 | 12.7 |
+| settle, signoff/flats.toml | 4 | 10.8 |
+| settle, signoff/flats_int1.toml | 3 | 8.1 |
+| comparator_offset | 1 | 6.1 |
+| quantizer_step | 3 | 6.1 |
+| ota_offset | 4 | 5.8 |
+| headroom, dwa, switch, dac_units | 4 | 1.5 |
+| rows in all | 47 | 250.3 |
 
-The planted faults took 10.7 minutes of wall time, most of it `stab` at four corners on the copy with
-the 2 um mirror. The whole CI is over the 30 minutes that it aims at on 8 cores, and on 2 cores it
-would need about 140 minutes (281 CPU-minutes over 2), over the 110 it aims at. This stands in
-`signoff/pending` as ci_time.
+The planted faults took 3.0 minutes of wall time, most of it `stab` at four corners on the copy with
+the 2 um mirror. The same run of 9c470e0, before stab and ota_char had KLU, took 46.5 minutes and 281
+CPU-minutes, with stab at 27.3 and ota_char at 21.3 CPU-minutes and 10.7 minutes of faults; dc took
+85.8 CPU-minutes there, so the same runs vary by about 15% from one CI run to the next. The whole CI
+is over the 30 minutes that it aims at on 8 cores, and on 2 cores it would need about 132 minutes (264
+CPU-minutes over 2), over the 110 it aims at. This stands in `signoff/pending` as ci_time.
 
 ## Repository
 

@@ -323,3 +323,6 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   minutes for the revision before it, whose CI record gives 5728 s. That earlier run carried the
   +110 mV common-mode error of x1 (the section on the CMFB plates); its per-bench times were not kept,
   so which part of the difference that error made was not measured.
+- With KLU in stab and ota_char, the clean-clone `.ci/run` of 99ccc1a took 37.7 minutes and 264
+  CPU-minutes, with every row's figure as in the run of 9c470e0; stab fell from 27.3 to 12.7
+  CPU-minutes over its corners, ota_char from 21.3 to 15.0 and the fault run from 10.7 to 3.0 minutes.

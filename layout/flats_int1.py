@@ -451,9 +451,8 @@ def place():
 # loads each side twice.
 # The CMFB plates that join vcmfb (cm_f*) are shielded the same way. A clock line beside one of them
 # leaves (C(p1) - C(p2) - C(p1b) + C(p2b)) x VDDA of charge on vcmfb each cycle, of opposite sign for
-# the two sets, and the loop answers with an output common-mode shift of that charge over 4 x 18 fF:
-# unshielded, the channel packing gave 1.7 fF net (+42 mV on x1) and after the top-plate row was
-# mirrored 5.2 fF (+110 mV, start-up 29 cycles); shielded, the four plates match to 0.02 fF.
+# the two sets, and the loop answers with an output common-mode shift of that charge over 4 x 18 fF
+# (about 25 mV a femtofarad); shielded, the four plates match to 0.02 fF (design notes).
 QUIET = [["sump", "topp"], ["topn", "sumn"], ["cm_fap"], ["cm_fbp"], ["cm_fbn"], ["cm_fan"]]
 OUTPUTS = ["outp", "outn"]
 SHIELD = "vssa"

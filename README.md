@@ -6,7 +6,8 @@ channels of an automotive motor-inverter controller. It samples at 40 MS/s with 
 62 dB peak SNDR from -40 to 125 C on 1.62 to 1.98 V.
 
 Each integrator uses a single-stage, uncascoded, PMOS-input symmetrical OTA sized for speed alone. Its
-low DC gain (39.3 dB for OTA1 and 34.6 dB for OTA2 at tt in `ota_char`, against a floor of 26 dB) is absorbed into the
+low DC gain (39.3 dB for OTA1 and 34.6 dB for OTA2 at tt in `ota_char` on the extracted first integrator,
+clean-clone CI run of 99ccc1a, against a floor of 26 dB) is absorbed into the
 feedforward coefficients, which are computed by `tools/leak.py` from the simulated leak a = ((A0+1)Ci + Cpi)/D and gain b = A0 Cs/D of each integrator, with
 D = (A0+1)Ci + Cs + Cps + Cpi.
 

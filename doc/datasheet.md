@@ -41,8 +41,8 @@ DWA_EN low the pointer stays at position 0 and the DAC uses its units in a fixed
 
 ## Phases
 
-Times from the falling edge of p1, T = 25 ns, from the `phases` bench at tt (ss_cold and ff_hot in
-brackets).
+Times from the falling edge of p1, T = 25 ns, from the `phases` bench (`signoff sim signoff/flats.toml
+phases --corner C` on revision 38d97ad, schematic clock generator with estimated loads).
 
 | event | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -54,7 +54,7 @@ brackets).
 | p2d falls | 15.54 | 17.16 | 14.89 |
 | p1 rises | 15.97 | 17.85 | 15.23 |
 
-The clock generator draws 243 uW at tt with its estimated loads. The p2 stretch and the p2d delay are
+The clock generator draws 243 uW at tt (189 at ss_cold, 361 at ff_hot) with its estimated loads, in the same runs. The p2 stretch and the p2d delay are
 RC delays of res_high_po and MIM, so they move less over the corners than inverter chains would, but
 p1 still shrinks to 7.1 ns at ss_cold.
 

@@ -209,25 +209,26 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   so the figure rests on a thin margin.
 - Per-cycle traces of the same runs give int2 a leak of 5 to 9.5% at ff_hot and about 4% at ss_hot,
   against 2.3% from `ota_char` at ff_hot. At each fall of p1 its output common mode drops from 0.90 to
-  0.35 V and its summing node goes to -0.25 V, and charge is lost in the next p2. A likely cause, not
-  yet confirmed, is the bootstrap's bottom-plate switch to VSSA turning on while the switch to the
-  input still conducts. It stands in `signoff/pending` as int2_leak_hot.
-- A lone flats_bootstrap, fed from 0.9 V through 3 kohm with 300 fF on its input (about an OTA output
-  with the summer's load) and 80 fF on its gate, in a scratch ngspice deck with the header of each
-  corner, draws 148 fC from its input at each fall of p1 at ff_hot, 120 fC at tt and 96 fC at ss_cold,
-  and the input dips by 0.37, 0.31 and 0.26 V. At the fall of p1 the discharge path pulls the gate
-  down while the top PMOS (xpsw) still joins it to the boost capacitor, whose bottom plate the input
-  switch (xnin) still holds at the input; the capacitor's charge is drawn from the input until the
-  gate has fallen. Closing the bottom-plate switch to VSSA on p2 rather than p1b cuts the charge to
-  98, 81 and 37 fC. The rest needs xpsw off before the discharge begins, which the series pull-up of
-  its gate (xpoff1, xpoff2) does not give, since xpoff2 waits for the gate to fall. Not yet mended.
+  0.35 V and its summing node goes to -0.25 V, and charge is lost in the next p2. The first suspect
+  was the bootstrap's bottom-plate switch to VSSA turning on while the switch to the input still
+  conducts; the next note narrows it. It stands in `signoff/pending` as int2_leak_hot.
+- `benches/bootstrap_turnoff.sp` (`signoff sim signoff/flats.toml bootstrap_turnoff --corner C`, no
+  row yet) feeds one flats_bootstrap from 0.9 V through 3 kohm with 300 fF on its input (about an OTA
+  output with the summer's load) and 80 fF on its gate. At each fall of p1 it draws 148 fC from its
+  input at ff_hot, 120 fC at tt and 96 fC at ss_cold, and the input dips by 0.37, 0.31 and 0.26 V
+  (schematic). At the fall of p1 the discharge path pulls the gate down while the top PMOS (xpsw)
+  still joins it to the boost capacitor, whose bottom plate the input switch (xnin) still holds at the
+  input; the capacitor's charge is drawn from the input until the gate has fallen. A scratch copy of
+  the same deck, not kept, with the bottom-plate switch to VSSA closed on p2 rather than p1b, drew 98,
+  81 and 37 fC. The rest needs xpsw off before the discharge begins, which the series pull-up of its
+  gate (xpoff1, xpoff2) does not give, since xpoff2 waits for the gate to fall. Not yet mended.
 
 ## CMFB plates and the clocks
 
 - After the N half of the top-plate switch row was drawn mirrored, `startup` gave 29 cycles at every
   corner: int1's output common mode sat 79 to 122 mV above VCM (tt 110 mV), against 24 to 42 mV
   before and within 2 mV on the schematic. Side-by-side runs at tt (`signoff sim ... startup`) of the
-  same circuit with the earlier layout, with the new one and with the schematic gave 5, 29 and 5
+  same circuit with the layout of 69066b6, with that of 5b9e672 and with the schematic gave 5, 29 and 5
   cycles.
 - Cause: each CMFB plate that joins vcmfb (cm_fap, cm_fan in p2, cm_fbp, cm_fbn in p1) meets the
   clock lines at the end of its two phases at opposite levels. Its coupling leaves
@@ -264,7 +265,7 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 
 - At ss_passives_low the start-up transient was over after about 10 cycles, but int1's output common
   mode then stayed 47 to 52 mV above VCM, against the bench's 50 mV window. The cause was the clock
-  coupling of the drawn CMFB plates (next section, "CMFB plates and the clocks"). With those plates
+  coupling of the drawn CMFB plates (section "CMFB plates and the clocks" above). With those plates
   shielded, `signoff sim crossings/flats_crossings.toml startup --corner ss_passives_low` gives 5
   cycles, with int1's common mode 36 to 46 mV above VCM from cycle 10 on. The other figures of the
   table are of the layout before that change and were not run again.
@@ -282,7 +283,9 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   GDS is redrawn. The extracted integrator has about 13 deg more margin than its schematic (63.8 deg
   at tt against 50.2), because the wiring on the summing nodes lowers its crossover, and with the
   2 um mirrors it still keeps 47.7 deg at tt, 46.4 at ss_cold and 50.6 at ss_hot. The fault is not
-  caught any more and stands in `signoff/pending` as a miss.
+  caught any more and stands in `signoff/pending` as a miss. With the CMFB plates shielded, the
+  fault run of the clean-clone CI of 38d97ad gave 47.6 deg at tt, 46.1 at ss_cold, 50.5 at ss_hot and
+  52.2 at ff_hot.
 
 ## DWA logic and co-simulation
 
@@ -318,7 +321,7 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 - KLU in the decks of `stab` and `ota_char` (integrator_bench's circuit, transients and AC sweeps
   alike) took stab at tt from 6.2 to 3.3 minutes and ota_char from 5.6 to 3.6, with the same figures
   to the printed digit (pm 63.53, 82.82 and 89.14 deg; 1 - a 0.012478 and 0.018775), run side by side
-  with `signoff sim ... --corner tt` on this revision and on 9c470e0.
+  with `signoff sim ... --corner tt` on 99ccc1a and on 9c470e0.
 - The clean-clone `.ci/run` of 9c470e0 took 46.5 minutes on 8 cores and 281 CPU-minutes, against 95
   minutes for the revision before it, whose CI record gives 5728 s. That earlier run carried the
   +110 mV common-mode error of x1 (the section on the CMFB plates); its per-bench times were not kept,

@@ -6,6 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import integrator_bench as bench  # noqa: E402
+import model  # noqa: E402
+import model_blocks  # noqa: E402
 import ota_offset  # noqa: E402
 
 ROOT = bench.ROOT
@@ -74,6 +76,14 @@ def with_offset(error_pct, worst_offset_pct):
     return error_pct + worst_offset_pct
 
 
+def model_difference(transistor_code, model_code):
+    """Difference of two mean output codes in per cent of FS, a code step being 2/7 of FS."""
+    for code in (transistor_code, model_code):
+        if not 0.0 <= code <= 7.0:
+            raise bench.BenchError(f"a mean code of {code} lies outside 0 to 7")
+    return abs(model_code - transistor_code) * 2 / 7 * 100
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -86,7 +96,15 @@ def main():
         offsets, worst = ota_offset.seeded_offsets(folder / "offset", header.read_text(), workers=1)
         worst_pct = 100 * abs(worst) / ota_offset.FULL_SCALE
         total = with_offset(found["err_pct"], worst_pct)
-    except (bench.BenchError, KeyError, ValueError) as error:
+
+        # MODEL AT THE SAME POINT
+        # its own block runs at this corner, no mismatch and no noise, as the transistor run
+        (folder / "model").mkdir(exist_ok=True)
+        params = folder / "model" / "model_params.txt"
+        model_blocks.write_params(params, model_blocks.characterise(folder / "model", header, netlist))
+        model_code = model.dc_mean_code(folder / "model", params, xin)
+        difference = model_difference(found["mean_code"], model_code)
+    except (bench.BenchError, model.ModelError, KeyError, ValueError) as error:
         print(f"dc: {error}", file=sys.stderr)
         return 1
 
@@ -98,6 +116,8 @@ def main():
     print(f"err_no_mismatch_pct = {found['err_pct']:.4g}")
     print(f"ota1_offset_pct = {worst_pct:.4g}")
     print(f"err_pct = {total:.4g}")
+    print(f"model_mean_code = {model_code:.6g}")
+    print(f"model_diff_pct = {difference:.4g}")
     return 0
 
 

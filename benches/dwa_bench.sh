@@ -32,9 +32,16 @@ for bench in tb_flats_dwa tb_flats_dwa_recovery; do
   failures=$((failures + value))
 done
 
+simulate "$build/verilator/tb_flats_dwa_model.log" "$build/verilator/tb_flats_dwa_model/bench" \
+  +params="$root/tests/cases/model_params_tt.txt"
+read_figure failures "$build/verilator/tb_flats_dwa_model.log"
+model_failures=$value
+
 simulate "$build/icarus/tb_flats_dwa_reset.log" vvp -n "$build/icarus/tb_flats_dwa_reset.vvp"
 read_figure unknown_outputs "$build/icarus/tb_flats_dwa_reset.log"
 unknown_outputs=$value
 
+echo "failures = $((failures + model_failures))"
+echo "model_bench_failures = $model_failures"
 echo "selfcheck_failures = $failures"
 echo "unknown_outputs = $unknown_outputs"

@@ -4,11 +4,16 @@ DWA_RTL   := $(DWA_ROOT)/rtl/flats_dwa.sv
 DWA_TB    := $(DWA_ROOT)/tests/dwa
 DWA_TBS   := tb_flats_dwa tb_flats_dwa_reset tb_flats_dwa_recovery
 DWA_VERILATED := tb_flats_dwa tb_flats_dwa_recovery
+DWA_MODEL     := $(DWA_ROOT)/model/flats_model_pkg.sv $(DWA_ROOT)/model/flats_model.sv
 
-.PHONY: dwa-sim dwa-bench dwa-cosim dwa-cosim-demo
+.PHONY: dwa dwa-sim dwa-bench dwa-cosim dwa-cosim-demo
+
+# LOGIC BENCHES, RESET TEST AND FLOW
+dwa: dwa-bench flow
 
 # TESTBENCHES
-dwa-sim: $(DWA_TBS:%=$(DWA_BUILD)/icarus/%.vvp) $(DWA_VERILATED:%=$(DWA_BUILD)/verilator/%/bench)
+dwa-sim: $(DWA_TBS:%=$(DWA_BUILD)/icarus/%.vvp) $(DWA_VERILATED:%=$(DWA_BUILD)/verilator/%/bench) \
+  $(DWA_BUILD)/verilator/tb_flats_dwa_model/bench
 
 $(DWA_BUILD)/icarus/%.vvp: $(DWA_TB)/%.sv $(DWA_TB)/dwa_reference.svh $(DWA_RTL)
 	@mkdir -p $(@D)
@@ -18,6 +23,13 @@ $(DWA_BUILD)/verilator/%/bench: $(DWA_TB)/%.sv $(DWA_TB)/dwa_reference.svh $(DWA
 	@mkdir -p $(@D)
 	verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -Wno-INITIALDLY \
 	  -I$(DWA_TB) --top-module $* -Mdir $(@D) -o bench $(DWA_RTL) $< > $(@D)/build.log
+
+# The logic inside the real-number loop
+$(DWA_BUILD)/verilator/tb_flats_dwa_model/bench: $(DWA_TB)/tb_flats_dwa_model.sv $(DWA_TB)/dwa_reference.svh $(DWA_RTL) $(DWA_MODEL)
+	@mkdir -p $(@D)
+	verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -Wno-INITIALDLY \
+	  -I$(DWA_TB) --top-module tb_flats_dwa_model -Mdir $(@D) -o bench \
+	  $(DWA_ROOT)/model/flats_model_pkg.sv $(DWA_RTL) $(DWA_ROOT)/model/flats_model.sv $< > $(@D)/build.log
 
 # Prints failures and unknown_outputs for the dwa bench
 dwa-bench: dwa-sim

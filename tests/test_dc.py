@@ -75,3 +75,20 @@ def test_a_missing_level_fails(tmp_path):
     netlist.write_text("")
     with pytest.raises(bench.BenchError, match="missing"):
         dc.whole_deck(deck, header, netlist, 0.5)
+
+
+# MODEL AGREEMENT
+def test_a_code_step_is_two_sevenths_of_full_scale():
+    assert dc.model_difference(3.0, 3.5) == pytest.approx(100 / 7)
+    assert dc.model_difference(5.25, 5.2479) == pytest.approx(0.0021 * 2 / 7 * 100)
+
+
+def test_the_difference_has_no_order():
+    assert dc.model_difference(1.73, 1.75) == pytest.approx(dc.model_difference(1.75, 1.73))
+
+
+def test_a_code_out_of_range_is_refused():
+    with pytest.raises(bench.BenchError):
+        dc.model_difference(7.2, 5.0)
+    with pytest.raises(bench.BenchError):
+        dc.model_difference(5.0, -0.1)

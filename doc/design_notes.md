@@ -285,7 +285,65 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   2 um mirrors it still keeps 47.7 deg at tt, 46.4 at ss_cold and 50.6 at ss_hot. The fault is not
   caught any more and stands in `signoff/pending` as a miss. With the CMFB plates shielded, the
   fault run of the clean-clone CI of 38d97ad gave 47.6 deg at tt, 46.1 at ss_cold, 50.5 at ss_hot and
-  52.2 at ff_hot.
+  52.2 at ff_hot. The fault now names the settling row, which it does move (below).
+
+## Real-number model
+
+- The model's integrating phase keeps two states, the virtual ground vx and the output vo, since the
+  charge on the top-plate node, Cpi and Ci is conserved. In the linear mode the 2 x 2 system is solved
+  in closed form, and while the OTA would ask for more than SR the output ramps and vx follows a
+  first-order law. The first cut scanned for the change of mode on 48 even steps of the window. The
+  unit test of a 2 V step at 50 V/us then read 2 V instead of 0.575 V: with Rs and the OTA fast, the
+  asked-for rate rises and falls inside the first 0.24 ns step, so the scan never saw it. The scan now
+  starts with 24 geometric steps.
+- Verilator's `$sscanf` returns -1, not 3, when a line ends before a fourth conversion, so the
+  parameter reader counts three conversions and then checks separately that no fourth word follows.
+- At tt without mismatch the block runs give A0 = 92.6, a GBW of 278 MHz and 161 V/us for OTA1 and
+  53.7, 623 MHz and 397 V/us for OTA2 (`make model CORNER=tt`, which gives 68.0 dB of peak SNDR and
+  76.2 dBc of SFDR), against 92.5, 279.5 MHz and 160 V/us,
+  and 53.7 and 623 MHz, from `ota_char` on the same netlist. The characterisation runs its transient
+  at a 0.1 ns cap from an operating point taken in reset, where `ota_char` steps at 20 ps after a
+  162 ns reset, and costs about 100 CPU-seconds a sample with the model's seven records.
+- In `dc` at tt the model's mean codes are exactly 1.75 and 5.25, since it holds no charge injection
+  and no systematic offset, so model_diff_pct equals the transistor run's own error without mismatch
+  (0.51 and 0.28% of FS, `signoff sim signoff/flats.toml dc --corner tt` on the working tree that
+  became the model's first revision).
+- SFDR misses in 3 of the 20 samples of `signoff sim signoff/flats.toml model` (67.8 dBc at ff_hot
+  sample 4, 69.5 at ff_hot sample 3 and at tt sample 3). The spurs are the second and third
+  harmonics of the 331 kHz tone. Without mismatch the seven thresholds sit within 0.012 LSB of their
+  ideal places, and in these samples the comparator offsets move them by up to 0.22 LSB. The same
+  record of ff_hot sample 4 with its thresholds set ideal by hand gives 77.4 dBc, with the DAC units
+  set equal 69.5 dBc, and with a flat switch resistance 69.9 dBc. The quantizer's error is shaped by
+  the NTF, which at OSR 20 suppresses it by only 39 dB at 662 kHz and 32 dB at 993 kHz, so the
+  comparator offset budget of 0.1 LSB sigma leaves little SFDR margin. SFDR stands in
+  `signoff/pending`.
+- The .noise estimate of the first integrator is 54 uV in band at ss_cold, 67 at tt, 75 at ss_hot and
+  86 at ff_hot, over the plan's 70 uV at 125 C. Peak SNDR still holds 63.1 dB or more in every sample.
+
+## Planted faults of the model and of the settling
+
+- A 2 um mirror in OTA1 (the `ota_mirror_length` fault) no longer moves stability_int1 below 45 deg on
+  the extracted integrator, but it slows its settling to 11.38 ns at tt and 12.36 ns at ss_cold
+  (`signoff sim signoff/flats.toml settle` on a patched copy), so the fault now names the settling row.
+- The first candidate for a fault that the model must catch was OTA1's tail reference drawn 160 um
+  wide instead of 16. OTA1 then has A0 = 13.5, 36 MHz and 21 V/us at tt, yet the model still gives
+  63.9 dB of peak SNDR and 69.8 dBc of SFDR, because the leak is absorbed and the steps that int1
+  must take are small. The planted fault is the second integrator sampling on six units a side
+  instead of three, so b2 is about 2 against coefficients set for 1: peak SNDR 55.5 dB at tt.
+- The characterisation first counted three sampling units of int2 and stopped on any other count,
+  which would have caught that fault by an error. It now measures the units that the netlist holds.
+
+## DWA flow and bridges
+
+- A 60 x 60 um die was 55% full and detailed routing kept 19 violations. The flow uses a 90 x 90 um
+  die with a 70 x 70 um core.
+- The t to sel path missed its 2.0 ns by 0.49 ns at the slow corner through a222oi_1. That cell is
+  left out of synthesis, so the path maps to a22oi and nand4.
+- The flow put a delay cell (clkdlybuf4s15) on the ports and cut the setup slack to 0.13 ns. The port
+  buffer is buf_2, and the slack is 0.53 ns.
+- The whole-modulator deck takes its bridge delays from the routed figures, slow Liberty below 1.9 V
+  of vddd and fast above it. `startup` at ff_hot with them gave 6 cycles and no cycle with D unlike the
+  DAC units.
 
 ## DWA logic and co-simulation
 

@@ -63,7 +63,9 @@ def sample_header(header, seed=None):
     text, switched = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", f".param MC_MM_SWITCH={switch}", header, flags=re.M)
     if switched != 1:
         raise ValueError("header has no MC_MM_SWITCH parameter")
-    text = re.sub(r"^\.option\s+seed\s*=.*$", "", text, flags=re.M)
+    # only the seed goes; the header's other options on that line stay
+    text = re.sub(r"^(\.option\b.*?)\s+seed\s*=\s*\S+", r"\1", text, flags=re.M)
+    text = re.sub(r"^\.option\s*$", "", text, flags=re.M)
     if seed is not None:
         text += f"\n.option seed={seed}\n"
     return text

@@ -48,5 +48,6 @@ $(FLOW_BUILD)/figures.txt: $(FLOW_BUILD)/flow.done $(FLOW_ROOT)/flow/report.tcl
 	mv $@.new $@
 
 # BRIDGE DELAYS FOR THE WHOLE-MODULATOR DECK
+# written into build/flow; the deck keeps its estimates until the overload miss with these is explained
 flow-bridges: $(FLOW_BUILD)/figures.txt
-	$(PYTHON) $(FLOW_ROOT)/tools/bridge_delays.py $< $(FLOW_ROOT)/spice/flats_dwa_bridges.spice
+	$(PYTHON) $(FLOW_ROOT)/tools/bridge_delays.py $< $(FLOW_BUILD)/flats_dwa_bridges.spice

@@ -1,5 +1,3 @@
-.include "$ROOT/spice/flats_dwa_bridges.spice"
-
 .subckt flats_modulator inp inn vrefp vrefn vcm vcmi ibias clk rst_n dwa_en d0 d1 d2 vdda vssa vddd vssd
 
 * BIAS
@@ -30,10 +28,7 @@ xq ysp ysn vrefp vrefn strb t0 t1 t2 t3 t4 t5 t6 vdda vssa flats_quantizer
 
 * DWA LOGIC
 * Co-simulated through d_cosim: din = {dwa_en, rst_n, clk, t[6:0]}, dout = {d[2:0], sel[6:0]}, MSB first.
-* Delays are the routed flow's, slow Liberty below 1.9 V of vddd and fast above it. The logic's own delay
-* is the worst t to sel, and the clock bridge adds what the pointer register needs on top of it, so
-* sel follows p1's rise by the routed clk to sel. D then comes out with sel, later than its own routed
-* clk to d, which is harmless since it is read at p1's fall.
+* Delays are the slow-corner sky130_fd_sc_hd figures of benches/dwa_cosim_demo.sp, until the routed ones.
 abr_t [t6 t5 t4 t3 t2 t1 t0] [t6_d t5_d t4_d t3_d t2_d t1_d t0_d] dwa_bridge_code
 abr_clk [p1] [p1_d] dwa_bridge_clock
 abr_async [dwa_en rst_n] [dwa_en_d rst_n_d] dwa_bridge_code
@@ -42,17 +37,12 @@ adwa [dwa_en_d rst_n_d p1_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
 abr_sel [sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] [sel6 sel5 sel4 sel3 sel2 sel1 sel0] dwa_bridge_select
 abr_d [d2_d d1_d d0_d] [d2 d1 d0] dwa_bridge_register
 .model dwa_bridge_code adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
-.model dwa_bridge_clock adc_bridge(in_low={vddd/2} in_high={vddd/2}
-+ rise_delay={vddd > 1.9 ? dwa_bridge_clock_delay_fast : dwa_bridge_clock_delay_slow}
-+ fall_delay={vddd > 1.9 ? dwa_bridge_clock_delay_fast : dwa_bridge_clock_delay_slow})
-.model dwa_logic d_cosim simulation="$ROOT/build/dwa/flats_dwa_cosim.so"
-+ delay={vddd > 1.9 ? dwa_logic_delay_fast : dwa_logic_delay_slow}
+.model dwa_bridge_clock adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1.148n fall_delay=1.148n)
+.model dwa_logic d_cosim simulation="$ROOT/build/dwa/flats_dwa_cosim.so" delay=0.753n
 .model dwa_bridge_select dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f
-+ t_rise={vddd > 1.9 ? dwa_bridge_select_rise_fast : dwa_bridge_select_rise_slow}
-+ t_fall={vddd > 1.9 ? dwa_bridge_select_fall_fast : dwa_bridge_select_fall_slow})
++ t_rise=268p t_fall=262p)
 .model dwa_bridge_register dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f
-+ t_rise={vddd > 1.9 ? dwa_bridge_register_rise_fast : dwa_bridge_register_rise_slow}
-+ t_fall={vddd > 1.9 ? dwa_bridge_register_fall_fast : dwa_bridge_register_fall_slow})
++ t_rise=618p t_fall=268p)
 
 * WIRE ESTIMATE
 * x1 and x2 reach the summer and the next stage across the core

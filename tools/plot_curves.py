@@ -54,8 +54,10 @@ def phases(outdir):
     figure.savefig(outdir / "phases_tt.png", dpi=90)
 
 
-def settle(outdir, corner):
-    time, (x1, p2d) = columns(simulate("settle", corner) / "settle_wave", 2)
+def settle(outdir, corner, run=None):
+    """From a settle run folder (such as CI's build/signoff/flats/spec/settle/CORNER), or a new run."""
+    folder = Path(run) if run else simulate("settle", corner)
+    time, (x1, p2d) = columns(folder / "settle_wave", 2)
     window = (time > 195e-9) & (time < 216e-9)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time[window] * 1e9, x1[window], linewidth=1, label="x1 (differential)")
@@ -124,12 +126,15 @@ if __name__ == "__main__":
     parser.add_argument("--records", type=Path, help="folder of make model-records, for the model's curves")
     parser.add_argument("--corner", default="tt", help="corner of those records")
     parser.add_argument("--settle-corner", default="tt", help="corner of the settling run")
+    parser.add_argument("--settle-run", type=Path, help="an existing settle run folder to draw from")
     parser.add_argument("--transistors", action="store_true", help="also redraw the phases and the settling")
     args = parser.parse_args()
     args.outdir.mkdir(parents=True, exist_ok=True)
     if args.transistors:
         phases(args.outdir)
         settle(args.outdir, args.settle_corner)
+    elif args.settle_run:
+        settle(args.outdir, args.settle_corner, args.settle_run)
     if args.records:
         output_spectrum(args.outdir, args.records, args.corner)
         sndr_sweep(args.outdir, args.records, args.corner)

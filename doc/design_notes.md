@@ -341,9 +341,13 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   left out of synthesis, so the path maps to a22oi and nand4.
 - The flow put a delay cell (clkdlybuf4s15) on the ports and cut the setup slack to 0.13 ns. The port
   buffer is buf_2, and the slack is 0.53 ns.
-- The whole-modulator deck takes its bridge delays from the routed figures, slow Liberty below 1.9 V
+- The whole-modulator deck took its bridge delays from the routed figures, slow Liberty below 1.9 V
   of vddd and fast above it. `startup` at ff_hot with them gave 6 cycles and no cycle with D unlike the
-  DAC units.
+  DAC units, but in the clean-clone CI of 92d68da overload recovery at tt took 24 cycles at
+  xov = -1.25 and 17 at +1.25, against 7 and 10 with the estimates, and 13 instead of 11 at ss_cold.
+  At tt the deck had the ss_n40C_1v60 delays (t to sel 1.47 ns, clk to sel 3.09 ns, where the
+  estimates were 0.75 and 1.90 ns). The cause was not traced, so the deck is back on the estimates and
+  `make flow-bridges` writes the routed figures into build/flow only.
 
 ## DWA logic and co-simulation
 

@@ -11,6 +11,12 @@ clean-clone CI run of 99ccc1a, against a floor of 26 dB) is absorbed into the
 feedforward coefficients, which are computed by `tools/leak.py` from the simulated leak a = ((A0+1)Ci + Cpi)/D and gain b = A0 Cs/D of each integrator, with
 D = (A0+1)Ci + Cs + Cps + Cpi.
 
+SNDR and SFDR come from a real-number SystemVerilog model of the loop (`model/`), which solves each
+integrating phase for the charge moved through the switch resistance into an OTA of finite A0, GBW and
+slew rate, with the parasitic capacitances, and takes every figure from block runs at the same corner
+and mismatch sample (`benches/model_blocks.py`). The DWA logic runs inside that model in its own
+testbench and goes through the stock OpenROAD flow (`flow/`).
+
 ## Block diagram
 
 ```
@@ -32,31 +38,37 @@ corner the coefficients were set for (tt), and the signal transfer function is 1
 
 ## Results
 
-Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in the
-clean-clone CI runs of revisions 9c470e0 and 99ccc1a (`.ci/run`, exit 0), which gave the same figures
-(99ccc1a adds KLU to stab and ota_char), bench and corner as named. The first
-integrator (flats_int1) is drawn, and every bench that holds it (dc, overload, startup, settle, stab,
-ota_char) simulates its Magic extraction (capacitance only) with the other blocks as schematics. The
-offset samples (ota_offset, and those inside dc) and the headroom bench use its schematic. The model
-and the logic flow are not built yet, so their rows stand in `signoff/pending`.
+Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in
+clean-clone CI runs (`.ci/run`), bench and corner as named. The whole-modulator rows (dc with the model
+agreement, overload) are from revision e25a4b0, the model, logic and other rows from 92d68da, whose
+benches and blocks for them are the same.
+The first integrator (flats_int1) is drawn, and every bench that holds it (dc, overload, startup,
+settle, stab, ota_char, model) simulates its Magic extraction (capacitance only) with the other blocks
+as schematics. The offset samples (ota_offset, and those inside dc) and the headroom bench use its
+schematic. Rows with 5 mismatch samples give their least and greatest figure.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
 | DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | 1.13 / 0.63 | 0.80 / 0.43 | 0.84 / 0.51 | 1.05 / 0.67 | extracted int1 | dc |
+| Model against transistors, x = -0.5 / +0.5 (% of FS) | <= 1.0 | 0.65 / 0.14 | 0.43 / 0.06 | 0.42 / 0.09 | 0.52 / 0.14 | model, extracted int1 | dc |
 | Analog power (mW) | <= 5, tt | 2.18 | 1.71 | 1.96 | 2.73 | extracted int1 | dc |
 | Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.26 | 9.91 | 9.99 | 9.27 | extracted int1 | settle |
-| Settling of int1, schematic (ns) | | 7.87 | 7.29 | 9.23 | 8.84 | schematic | settle |
 | Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 7 / 10 | 11 / 7 | 10 / 7 | 8 / 13 | extracted int1 | overload |
 | Phase margin int1, lower of both phases (deg) | >= 45 | 63.5 | 61.7 | 66.4 | 66.7 | extracted int1 | stab |
 | Phase margin int2, lower of both phases (deg) | >= 45 | 82.8 | 85.7 | 88.9 | 82.0 | extracted int1 | stab |
 | Phase margin of the CM loops, lowest (deg) | >= 45 | 89.1 | 80.4 | 85.8 | 92.4 | extracted int1 | stab |
 | Start-up, ramp and mid-run reset (cycles) | <= 16 | 6 | 5 | 6 | 6 | extracted int1 | startup |
-| Peak SNDR, SFDR, model agreement | | not built | | | | model | model |
+| Peak SNDR, 1 MHz, noise estimate (dB) | >= 62 | 65.1 to 67.0 | 64.6 to 68.1 | 64.6 to 67.1 | 63.1 to 66.4 | model | model |
+| SFDR at -6 dBFS (dBc) | >= 70 | **69.8** to 76.2 | 71.9 to 75.1 | **69.4** to 77.4 | **67.8** to 74.9 | model | model |
+| DWA testbench failures, and unknown outputs after reset | 0 | 0, 0 | | | | logic | dwa |
+| Routing violations / setup / hold slack (ns) of the DWA flow | 0 / >= 0 / >= 0 | 0 / 0.532 / 0.209 | | | | slow and fast Liberty | flow |
 
-The schematic settling figures are from `signoff sim signoff/flats.toml settle --schematic` on the
-same circuit. In `dc` at tt the error without mismatch is 0.65 / 0.14% and
+The model's agreement is the difference of the mean codes. Its own are exactly 1.75 and 5.25, so the
+figure is the transistor run's error without mismatch. The stretch rows (66 dB, 76 dBc) are missed in 7
+and 18 of the 20 samples. In `dc` at tt the error without mismatch is 0.65 / 0.14% and
 the worst seeded OTA1 offset 0.48% of FS. The overload windows, each integrator's largest state over
-one period of a -2 dBFS tone, are 0.143 V (x1) and 0.094 V (x2) at tt.
+one period of a -2 dBFS tone, are 0.143 V (x1) and 0.094 V (x2) at tt. The model's curves and block
+figures are in `doc/datasheet.md`.
 
 Rows of the project's own, from the block budgets and the design review:
 
@@ -106,15 +118,28 @@ Two commands do all the set-up on a fresh machine:
 extracted netlist. `make build`, and so CI, draws the GDS too, because `signoff/flats.toml` simulates
 the extracted first integrator in every bench that holds it. `make crossings` runs each block's
 shortest bench at the crossings of the ranges from `crossings/flats_crossings.toml`, outside CI.
-`make plots` redraws the PNG curves in `doc/plots` from the phases and settle benches at tt,
-`make layout-plot` the picture of the layout, and `tools/make_quantizer_step.py` writes
+`make layout-plot` draws the picture of the layout, and `tools/make_quantizer_step.py` writes
 `benches/quantizer_step.sp` from gs and the summer's c1 and c2.
 
+The model and the logic have their own targets:
+
+- `make model CORNER=ss` runs the block characterisation and the model at every corner of that
+  process (ss_cold and ss_hot), or at one named corner, without mismatch unless `SAMPLES=N` is given,
+  and prints peak SNDR and SFDR. Its runs are kept in `build/model/runs`.
+- `make model-records CORNER=ff_hot` takes the block figures of the last `make model` at that corner
+  and runs the long records that CI cannot hold: SNDR and SFDR from -60 to 0 dBFS and the DC transfer
+  from -1 to +1 FS. It writes `doc/model_records_CORNER.md`, failures too.
+- `make dwa` runs the DWA testbenches (around the model, directed and random, recovery, and the
+  Icarus reset test) and the OpenROAD flow (`make flow`, into `build/flow`).
+- `make plots` redraws the PNG curves in `doc/plots`: the phases at tt, the extracted settling at
+  `SETTLE_CORNER` and the model's spectrum, SNDR sweep and DC transfer from the records at `CORNER`.
+  It needs matplotlib, which CI does not install, since no check draws.
+
 The project needs these tools on the PATH: ngspice 45, Verilator, Icarus Verilog, Magic, Netgen,
-KLayout (and the klayout module in `$PYTHON_EXE`), Python 3 with pytest, and `signoff`, the sign-off
-command of this workplace. The last line of `signoff run` is its verdict,
-and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet, are
-listed in `signoff/pending`, which CI prints.
+KLayout (and the klayout module in `$PYTHON_EXE`), OpenROAD with its flow scripts in `$FLOW_HOME` and
+Yosys, Python 3 with pytest and NumPy, and `signoff`, the sign-off command of this workplace. The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet,
+and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Simulation cost
 
@@ -145,7 +170,11 @@ were:
 | rows in all | 47 | 250.3 |
 
 The planted faults took 3.0 minutes of wall time, most of it `stab` at four corners on the copy with
-the 2 um mirror. The same run of 9c470e0, before stab and ota_char had KLU, took 46.5 minutes and 281
+the 2 um mirror. That revision had no model. The model bench costs about 1.7 CPU-minutes a sample
+(about 75 s of block runs and seven records of 32768 cycles), so its rows add 20 runs, `dc` adds a
+block characterisation to each of its 8 runs, and the model fault 20 runs more. In the clean-clone CI of
+92d68da, on a machine that other runs shared for part of the time, the rows of `signoff/flats.toml`
+took 45 minutes and its three faults 25, nearly all of it the model fault's 20 runs, four at a time. The CI run of 9c470e0, before stab and ota_char had KLU, took 46.5 minutes and 281
 CPU-minutes, with stab at 27.3 and ota_char at 21.3 CPU-minutes and 10.7 minutes of faults; dc took
 85.8 CPU-minutes there, so the same runs vary by about 15% from one CI run to the next. The whole CI
 is over the 30 minutes that it aims at on 8 cores, and on 2 cores it would need about 132 minutes (264
@@ -160,7 +189,9 @@ CPU-minutes over 2), over the 110 it aims at. This stands in `signoff/pending` a
 | benches/ | ngspice decks and command benches |
 | layout/ | the klayout.db script of the first integrator and its picture |
 | crossings/ | the configuration of the crossings run, outside CI |
-| tools/ | the leak calculation, the cost table and other measurement code |
+| model/ | the real-number SystemVerilog model of the loop and its testbench |
+| flow/ | the OpenROAD flow settings, constraints and report script of the DWA logic |
+| tools/ | the spectrum measurement, the leak calculation, the bridge delays, the cost table and the curves |
 | tests/ | unit tests, logic testbenches, test cases and planted faults |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | design review, design notes and datasheet |

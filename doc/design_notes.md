@@ -317,6 +317,23 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   the NTF, which at OSR 20 suppresses it by only 39 dB at 662 kHz and 32 dB at 993 kHz, so the
   comparator offset budget of 0.1 LSB sigma leaves little SFDR margin. SFDR stands in
   `signoff/pending`.
+- The characterisation's steps (0.3 and 0.6 V of x1) settle linearly in both OTAs: int1 reaches
+  161 V/us on the first and 290 V/us on the second at tt. The slope parameter is the lower of the
+  largest rising and falling rates, so it is a lower bound of the slew rate and the model's slewing is
+  pessimistic.
+- The noise estimate takes the charge that each phase leaves behind: on Cs when p1e opens, and on the
+  summing node, Ci (vsum - vout) + Cpi vsum, at the end of p2, divided by b. The raw integrator output
+  would overstate the stored noise by 2.7 times in rms through the 667 fF of Cpi. The tracking part is
+  kT/C (42.3 against 42.8 uV at ff_hot), and OTA1's NMOS loads and mirrors give about half of the
+  integrating part. In kT/C probes a high_po resistor gives 0.97 of kT/C and the LVT switches 0.80, so
+  the kit's switch model makes about 20% too little noise.
+- The threshold search through the summer takes the seven comparators in turn in one transient. The
+  summer keeps about 0.1% of the last y, so a threshold depends on the level before it by up to 2.7 mV
+  of u, and a change of time step moves it by one bracket: the thresholds are good to about 1.3 mV of
+  u, 0.005 LSB.
+- `comparator_offset` dropped the whole `.option seed=1 reltol=1e-3 xtrtol=7` line of the corner's header
+  for its seeded runs. Only the seed is replaced now. reltol 1e-3 is ngspice's default and the deck holds
+  no XSPICE device, so its figure should not move.
 - The .noise estimate of the first integrator is 54 uV in band at ss_cold, 67 at tt, 75 at ss_hot and
   86 at ff_hot, over the plan's 70 uV at 125 C. Peak SNDR still holds 63.1 dB or more in every sample.
 

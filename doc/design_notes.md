@@ -317,6 +317,11 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   the NTF, which at OSR 20 suppresses it by only 39 dB at 662 kHz and 32 dB at 993 kHz, so the
   comparator offset budget of 0.1 LSB sigma leaves little SFDR margin. SFDR stands in
   `signoff/pending`.
+- Scaling the threshold errors of that worst sample about their ideal places (benches/model.py
+  --params on an edited copy, its own noise seed 4) gives 67.8 dBc at 1, 70.5 at 0.707 and 72.8 at
+  0.5. So comparator offsets about 0.7 times today's (0.094 LSB sigma at tt), as a doubled input pair
+  would give, are about what the worst of these samples needs, with little margin; half of today's
+  leaves about 3 dB. The area and its load on the summing node (gs) are not yet weighed.
 - The characterisation's steps (0.3 and 0.6 V of x1) settle linearly in both OTAs: int1 reaches
   161 V/us on the first and 290 V/us on the second at tt. The slope parameter is the lower of the
   largest rising and falling rates, so it is a lower bound of the slew rate and the model's slewing is

@@ -28,6 +28,7 @@ set num_threads=1
 save v(d0) v(d1) v(d2) v(vddd) v(level_vdd) v(level_vddd)
 + v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5) v(xmod.sel6) v(level_xin) v(vdda) v(vrefp) v(vrefn) v(vcm) v(vcmi) v(ibias)
 + i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) i(vvcmi) i(ibias)
++ v(xmod.p2d) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.xint2.sump) v(xmod.xint2.sumn)
 * a latch must never change state inside one time step, so the step is capped
 tran 1n 3.607u 0 0.2n
 
@@ -57,5 +58,12 @@ let last_cycle = 143
 let skip_first = 0
 let skip_last = 0
 source benches/d_against_dac.sp
+
+* WAVES FOR THE BENCH SCRIPT
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(xmod.p2d) v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5)
++ v(xmod.sel6) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(d0) v(d1) v(d2) v(level_vdd) v(level_vddd)
++ v(xmod.xint2.sump) v(xmod.xint2.sumn) v(vcmi)
 .endc
 .end

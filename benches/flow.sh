@@ -16,11 +16,7 @@ make -s -f "$root/mk/flow.mk" flow > "$work/bench.log" 2>&1 || {
 # FIGURES
 required=(route_violations setup_slack_ns hold_slack_ns)
 for corner in slow fast; do
-  required+=("sel_delay_${corner}_ns")
-  for edge in rise fall; do
-    required+=("sel_delay_${edge}_${corner}_ns" "clk_sel_delay_${edge}_${corner}_ns" "d_delay_${edge}_${corner}_ns"
-               "sel_transition_${edge}_${corner}_ns" "d_transition_${edge}_${corner}_ns")
-  done
+  required+=("setup_slack_${corner}_ns" "hold_slack_${corner}_ns")
 done
 
 for name in "${required[@]}"; do
@@ -30,5 +26,20 @@ for name in "${required[@]}"; do
     exit 1
   fi
 done
+
+# BRIDGE DELAYS
+# The committed include must be the one this layout gives, so the decks run on the routed delays.
+bridges=$root/build/flow/flats_dwa_bridges.spice
+rm -f "$bridges"
+python3 "$root/tools/bridge_delays.py" "$figures" "$bridges" || {
+  echo "the routed delays could not be read from $figures" >&2
+  exit 1
+}
+if ! cmp -s "$bridges" "$root/spice/flats_dwa_bridges.spice"; then
+  diff "$root/spice/flats_dwa_bridges.spice" "$bridges" | head -n 20 >&2
+  echo "spice/flats_dwa_bridges.spice differs from the routed design's delays in $bridges;" \
+       "run 'make flow-bridges' and commit the include" >&2
+  exit 1
+fi
 
 cat "$figures"

@@ -11,8 +11,9 @@ vvdda vdda_s 0 {vdd}
 vvddd vddd_s 0 {vddd}
 
 * INPUT
-* A -2 dBFS tone of 41 cycles a period (975.6 kHz) until cycle 51, xov for 50 cycles, then 0.
-* Each change lands in p2, 8 ns after the clock rises, with 1 ns edges.
+* A -2 dBFS tone of 41 cycles a period (975.6 kHz) until cycle 51, xov for 50 cycles, then 0 for the
+* 32 cycles that the recovery is judged over. Each change lands in p2, 8 ns after the clock rises, with
+* 1 ns edges.
 vtone_on tone_on 0 pwl(0 1 1282.5n 1 1283.5n 0)
 vover_on over_on 0 pwl(0 0 1282.5n 0 1283.5n 1 2532.5n 1 2533.5n 0)
 vlevel_xov level_xov 0 {xov}
@@ -27,56 +28,23 @@ vrst_n rst_n_s 0 pwl(0 0 10n 0 10.1n {vddd})
 
 .control
 set num_threads=1
-save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(d0) v(d1) v(d2) v(level_vddd)
+save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(d0) v(d1) v(d2) v(level_vdd) v(level_vddd) v(xmod.p2d)
 + v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5) v(xmod.sel6)
 * a latch must never change state inside one time step, so the step is capped
-tran 1n 3130n 0 0.2n
-
-* INTEGRATOR STATES ONCE A CYCLE
-* sampled 0.3 ns after the clock rises, while both integrators hold their last p2 result
-let x1v = v(xmod.x1p) - v(xmod.x1n)
-let x2v = v(xmod.x2p) - v(xmod.x2n)
-
-* WINDOWS FROM ONE PERIOD OF THE TONE
-let window_x1_v = 0
-let window_x2_v = 0
-let cycle = 10
-while cycle <= 50
-  let t_sample = 1.3n + cycle*25n
-  meas tran x1d find x1v at=$&t_sample
-  meas tran x2d find x2v at=$&t_sample
-  if abs(x1d) > window_x1_v
-    let window_x1_v = abs(x1d)
-  end
-  if abs(x2d) > window_x2_v
-    let window_x2_v = abs(x2d)
-  end
-  let cycle = cycle + 1
-end
-
-* RECOVERY AFTER 50 CYCLES OF OVERLOAD
-let last_out = 0
-let cycle = 1
-while cycle <= 24
-  let t_sample = 1.3n + (101 + cycle)*25n
-  meas tran x1d find x1v at=$&t_sample
-  meas tran x2d find x2v at=$&t_sample
-  if abs(x1d) > window_x1_v
-    let last_out = cycle
-  end
-  if abs(x2d) > window_x2_v
-    let last_out = cycle
-  end
-  let cycle = cycle + 1
-end
-let recovery_cycles = last_out
-print window_x1_v window_x2_v recovery_cycles
+tran 1n 3340n 0 0.2n
 
 * D AGAINST THE DAC
 let first_cycle = 4
-let last_cycle = 123
+let last_cycle = 131
 let skip_first = 0
 let skip_last = 0
 source benches/d_against_dac.sp
+
+* WAVES FOR THE BENCH SCRIPT
+* the windows and the recovery are counted from the states once a cycle by benches/overload.py
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(xmod.p2d) v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5)
++ v(xmod.sel6) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(d0) v(d1) v(d2) v(level_vdd) v(level_vddd)
 .endc
 .end

@@ -24,7 +24,7 @@ vrst_n rst_n_s 0 pwl(0 0 100n 0 100.1n {vddd} 756n {vddd} 756.1n 0 831n 0 831.1n
 
 .control
 set num_threads=1
-save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(vcm) v(d0) v(d1) v(d2) v(level_vddd)
+save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(vcm) v(d0) v(d1) v(d2) v(level_vdd) v(level_vddd) v(xmod.p2d)
 + v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5) v(xmod.sel6)
 * a latch must never change state inside one time step, so the step is capped
 tran 1n 1432n 0 0.2n
@@ -77,5 +77,11 @@ let last_cycle = 55
 let skip_first = 30
 let skip_last = 36
 source benches/d_against_dac.sp
+
+* WAVES FOR THE BENCH SCRIPT
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(xmod.p2d) v(xmod.sel0) v(xmod.sel1) v(xmod.sel2) v(xmod.sel3) v(xmod.sel4) v(xmod.sel5)
++ v(xmod.sel6) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(d0) v(d1) v(d2) v(level_vdd) v(level_vddd)
 .endc
 .end

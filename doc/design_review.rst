@@ -181,3 +181,63 @@ Review of the first circuit
      - ``ota_offset`` (row ``ota1_offset``, 0.71 to 0.87% of FS) and ``dc``, which adds the worst
        seeded offset of its corner to its error and meets 1.5% at every corner on the mirrored
        layout (design notes, "Whole modulator").
+
+Review of the model, the logic and the drawn integrator
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The overload recovery count measured the idle pattern. At zero input x1's idle peaks brush the
+       tone's window, so "the last cycle outside within 24" jumped between 8 and 24 with nothing
+       changed, and the routed bridge delays were dropped for a miss that was the count's.
+     - the row passes or fails by chance
+     - Recovery is the first cycle after the overload from which both states stay inside their
+       windows for 8 consecutive cycles, judged at zero input over the 32 cycles after it. The routed
+       bridge delays are back in every whole-modulator bench, at the Liberty corner of each analog
+       corner, from a generated include that the flow bench compares with the routed design.
+     - ``overload`` at every corner (row ``overload_recovery``); ``tests/test_modulator_figures.py``
+       (a seeded ideal loop recovers within 12 cycles in every seed, a saturated one never does);
+       the flow bench's comparison of ``spice/flats_dwa_bridges.spice``.
+   * - R18
+     - The decision-to-DAC chain was signed off against a 1.0 ns decision that the comparators miss
+       at ss_cold (1.75 ns), and no transistor run measured the margin to p2d.
+     - settling margin lost unseen
+     - Every whole-modulator bench prints ``sel_margin_ns``. It showed -1.30 ns at ss_cold, where the
+       latch's regular devices regenerated slowly for inputs near a threshold. The cross-coupled pairs
+       are now LVT, and the decision at +-2 mV is 1.07 ns at ss_cold. The SDC takes its decision edge
+       from that figure and its DAC edge from the earliest p2d over the corners and crossings.
+     - rows ``dc_sel_margin``, ``overload_sel_margin``, ``startup_sel_margin``; the crossings run
+       (``startup_sel_margin`` at ss_passives_low); ``flow_setup_slack``.
+   * - R19
+     - The bootstrap's turn-off drew 96 to 148 fC from its input, which took x2's common mode down by
+       0.6 V at each fall of p1 and int2's summing node 0.5 V below the p-wells of its switches, so
+       int2 leaked 5 to 9.5% at ff_hot.
+     - costs sndr_peak margin unseen
+     - The top PMOS is turned off as the gate discharge begins, and the bottom plate goes to VSSA only
+       after the gate has fallen. int2's leak is fitted to its states in the loop.
+     - rows ``bootstrap_turnoff`` (at most 30 fC), ``int2_loop_leak`` and ``int2_summing_node`` in
+       ``dc`` at every corner.
+   * - R20
+     - The comparators' offsets (0.094 LSB sigma) limit SFDR: the worst of 20 model samples is
+       67.8 dBc.
+     - blocks sfdr
+     - Three attempts at output offset storage failed in the model, because the storage cannot settle
+       within p2d with the present preamplifier (design notes, "Comparator offset storage"). Not
+       mended.
+     - ``sfdr`` with 5 samples at every corner, listed in ``signoff/pending``.
+   * - R30
+     - RST_N freed the integrators at once while the logic held D at 0 until the third rise of p1, so
+       two -FS words followed every reset.
+     - low
+     - flats_dwa puts out its synchronised reset (rst_sync_n), which releases the clock generator's
+       reset, so the integrators leave reset with the logic.
+     - ``startup`` prints the codes after the mid-run release; the DWA testbenches check rst_sync_n
+       against the second synchroniser stage.

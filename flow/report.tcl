@@ -1,4 +1,4 @@
-foreach name {FLOW_RESULTS FLOW_REPORTS FLOW_LOGS FLOW_SDC FLOW_LIBS} {
+foreach name {FLOW_RESULTS FLOW_REPORTS FLOW_LOGS FLOW_SDC FLOW_LIBS FLOW_DELAY_LIBS} {
   if { ![info exists ::env($name)] } {
     error "$name is not set"
   }
@@ -7,15 +7,31 @@ set results $::env(FLOW_RESULTS)
 lassign $::env(FLOW_LIBS) slow_lib fast_lib
 set corners {slow fast}
 
-# ROUTED DESIGN AT BOTH CORNERS
+# The delays for the whole-modulator decks are read at Liberty corners of their own, each named after
+# its file (sky130_fd_sc_hd__ss_n40C_1v60.lib gives ss_n40C_1v60).
+set delay_corners {}
+set libraries [dict create slow $slow_lib fast $fast_lib]
+foreach path $::env(FLOW_DELAY_LIBS) {
+  if { ![regexp {__([a-z]+_n?[0-9]+C_[0-9]v[0-9]+)\.lib$} $path -> corner] } {
+    error "no Liberty corner in the name of $path"
+  }
+  lappend delay_corners $corner
+  dict set libraries $corner $path
+}
+if { [llength $delay_corners] == 0 } {
+  error "no Liberty corner for the routed delays"
+}
+
+# ROUTED DESIGN AT EVERY CORNER
 # The SDC comes ahead of the SPEF, because a load set after it is timed wrongly until the SPEF is read again.
-define_corners {*}$corners
-read_liberty -corner slow $slow_lib
-read_liberty -corner fast $fast_lib
+define_corners {*}[dict keys $libraries]
+dict for {corner path} $libraries {
+  read_liberty -corner $corner $path
+}
 read_db $results/6_final.odb
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [get_clocks clk]
-foreach corner $corners {
+foreach corner [dict keys $libraries] {
   read_spef -corner $corner $results/6_final.spef
 }
 
@@ -64,8 +80,13 @@ foreach corner $corners {
 }
 figure setup_slack_ns [tcl::mathfunc::min {*}$setup]
 figure hold_slack_ns [tcl::mathfunc::min {*}$hold]
+report_checks -path_delay max -scenes [get_scenes slow]
+report_checks -path_delay min -scenes [get_scenes fast]
 
 # ROUTED DELAYS
+# The derate is sign-off margin, so the delays for the decks are read without it.
+unset_timing_derate
+
 # Longest delay to the ports for one output edge, counted from the start's own arrival, or from the
 # clk port when the start is the clock (its path points begin at a register, and clk rises at 0 ns).
 proc longest_delay { corner edge from to from_clock } {
@@ -109,23 +130,28 @@ proc largest_transition { corner edge ports } {
 set comparator [get_ports {t[*]}]
 set selections [get_ports {sel[*]}]
 set codes [get_ports {d[*]}]
+set release [get_ports rst_sync_n]
 set clock [get_clocks clk]
-foreach corner $corners {
-  set select_rise [longest_delay $corner rise $comparator $selections 0]
-  set select_fall [longest_delay $corner fall $comparator $selections 0]
-  figure sel_delay_${corner}_ns [expr { max($select_rise, $select_fall) }]
-  figure sel_delay_rise_${corner}_ns $select_rise
-  figure sel_delay_fall_${corner}_ns $select_fall
+foreach corner $delay_corners {
+  set name [string tolower $corner]
   foreach edge {rise fall} {
-    figure clk_sel_delay_${edge}_${corner}_ns [longest_delay $corner $edge $clock $selections 1]
+    figure sel_delay_${edge}_${name}_ns [longest_delay $corner $edge $comparator $selections 0]
   }
   foreach edge {rise fall} {
-    figure d_delay_${edge}_${corner}_ns [longest_delay $corner $edge $clock $codes 1]
+    figure clk_sel_delay_${edge}_${name}_ns [longest_delay $corner $edge $clock $selections 1]
   }
   foreach edge {rise fall} {
-    figure sel_transition_${edge}_${corner}_ns [largest_transition $corner $edge $selections]
+    figure d_delay_${edge}_${name}_ns [longest_delay $corner $edge $clock $codes 1]
+  }
+  # rst_sync_n rises from the clock only, and falls from rst_n through the flop's reset
+  figure clk_rst_sync_delay_rise_${name}_ns [longest_delay $corner rise $clock $release 1]
+  foreach edge {rise fall} {
+    figure sel_transition_${edge}_${name}_ns [largest_transition $corner $edge $selections]
   }
   foreach edge {rise fall} {
-    figure d_transition_${edge}_${corner}_ns [largest_transition $corner $edge $codes]
+    figure d_transition_${edge}_${name}_ns [largest_transition $corner $edge $codes]
+  }
+  foreach edge {rise fall} {
+    figure rst_sync_transition_${edge}_${name}_ns [largest_transition $corner $edge $release]
   }
 }

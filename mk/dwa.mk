@@ -36,7 +36,8 @@ dwa-bench: dwa-sim
 	@bash $(DWA_ROOT)/benches/dwa_bench.sh $(DWA_ROOT) $(DWA_BUILD)
 
 # D_COSIM LIBRARY
-# vlnggen names its library after the first .v file, so the wrapper is linked in as one.
+# vlnggen names its library after the first .v file, so the wrapper is linked in as one. The library
+# is replaced by a rename, so a deck that has it loaded keeps its own copy.
 dwa-cosim: $(DWA_BUILD)/flats_dwa_cosim.so
 
 $(DWA_BUILD)/flats_dwa_cosim.so: $(DWA_RTL) $(DWA_ROOT)/rtl/flats_dwa_cosim.sv
@@ -46,11 +47,12 @@ $(DWA_BUILD)/flats_dwa_cosim.so: $(DWA_RTL) $(DWA_ROOT)/rtl/flats_dwa_cosim.sv
 	cd $(DWA_BUILD)/cosim && ngspice vlnggen -- --top-module flats_dwa_cosim -Wall \
 	  $(DWA_RTL) flats_dwa_cosim.v < /dev/null > vlnggen.log 2>&1
 	test -f $(DWA_BUILD)/cosim/flats_dwa_cosim.so || { tail -n 30 $(DWA_BUILD)/cosim/vlnggen.log; exit 1; }
-	cp $(DWA_BUILD)/cosim/flats_dwa_cosim.so $@
+	cp $(DWA_BUILD)/cosim/flats_dwa_cosim.so $@.new
+	mv $@.new $@
 
 # Same substitution as signoff makes, so the deck runs from any folder
-dwa-cosim-demo: $(DWA_BUILD)/flats_dwa_cosim.so
+dwa-cosim-demo: $(DWA_BUILD)/flats_dwa_cosim.so $(DWA_ROOT)/spice/flats_dwa_bridges.spice
 	sed -e 's|$$ROOT|$(DWA_ROOT)|g' -e 's|$$PDK_ROOT|$(PDK_ROOT)|g' \
 	  $(DWA_ROOT)/benches/dwa_cosim_demo.sp > $(DWA_BUILD)/dwa_cosim_demo.sp
 	cd $(DWA_BUILD) && ngspice -b dwa_cosim_demo.sp > dwa_cosim_demo.log 2>&1 || { tail -n 30 dwa_cosim_demo.log; exit 1; }
-	@grep -E '^(cycle|cosim_mismatches|sel_delay_ns|d_delay_ns) ' $(DWA_BUILD)/dwa_cosim_demo.log
+	@grep -E '^(cycle|cosim_mismatches|sel_delay_ns|d_delay_ns|rst_sync_delay_ns) ' $(DWA_BUILD)/dwa_cosim_demo.log

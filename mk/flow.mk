@@ -6,8 +6,13 @@ FLOW_INPUTS  := $(FLOW_ROOT)/rtl/flats_dwa.sv $(FLOW_CONFIG) $(FLOW_ROOT)/flow/c
 FLOW_RESULTS := $(FLOW_BUILD)/results/sky130hd/flats_dwa/base
 FLOW_REPORTS := $(FLOW_BUILD)/reports/sky130hd/flats_dwa/base
 FLOW_LOGS    := $(FLOW_BUILD)/logs/sky130hd/flats_dwa/base
-FLOW_LIBS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib \
-                $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+FLOW_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+FLOW_LIBS    := $(FLOW_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib $(FLOW_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+FLOW_BRIDGES := $(FLOW_ROOT)/tools/bridge_delays.py
+
+# Liberty corners of the routed delays, one for each analog corner, as the bridge tool lists them
+FLOW_DELAY_CORNERS := $(shell $(PYTHON) $(FLOW_BRIDGES) --corners)
+FLOW_DELAY_LIBS    := $(FLOW_DELAY_CORNERS:%=$(FLOW_LIB_DIR)/sky130_fd_sc_hd__%.lib)
 
 .PHONY: flow flow-bridges flow-force
 
@@ -38,16 +43,20 @@ $(FLOW_BUILD)/flow.done: $(FLOW_BUILD)/inputs.sha256
 	touch $@
 
 # FIGURES
-$(FLOW_BUILD)/figures.txt: $(FLOW_BUILD)/flow.done $(FLOW_ROOT)/flow/report.tcl
+$(FLOW_BUILD)/figures.txt: $(FLOW_BUILD)/flow.done $(FLOW_ROOT)/flow/report.tcl $(FLOW_BRIDGES) $(FLOW_DELAY_LIBS)
+	@test -n "$(FLOW_DELAY_CORNERS)" || { echo "$(FLOW_BRIDGES) lists no Liberty corner" >&2; exit 1; }
 	rm -f $@
 	cd $(FLOW_BUILD) && FLOW_RESULTS=$(FLOW_RESULTS) FLOW_REPORTS=$(FLOW_REPORTS) FLOW_LOGS=$(FLOW_LOGS) \
-	  FLOW_SDC=$(FLOW_ROOT)/flow/constraint.sdc FLOW_LIBS="$(FLOW_LIBS)" \
+	  FLOW_SDC=$(FLOW_ROOT)/flow/constraint.sdc FLOW_LIBS="$(FLOW_LIBS)" FLOW_DELAY_LIBS="$(FLOW_DELAY_LIBS)" \
 	  openroad -no_init -no_splash -threads 2 -exit $(FLOW_ROOT)/flow/report.tcl > report.log 2>&1 \
 	  || { tail -n 30 report.log; exit 1; }
 	grep -E '^[a-z0-9_]+ = ' $(FLOW_BUILD)/report.log > $@.new
 	mv $@.new $@
 
-# BRIDGE DELAYS FOR THE WHOLE-MODULATOR DECK
-# written into build/flow; the deck keeps its estimates until the overload miss with these is explained
-flow-bridges: $(FLOW_BUILD)/figures.txt
-	$(PYTHON) $(FLOW_ROOT)/tools/bridge_delays.py $< $(FLOW_BUILD)/flats_dwa_bridges.spice
+# BRIDGE DELAYS FOR THE WHOLE-MODULATOR DECKS
+# The include is committed, and the flow bench fails when a new layout would change it.
+flow-bridges: $(FLOW_BUILD)/flats_dwa_bridges.spice
+	cp $< $(FLOW_ROOT)/spice/flats_dwa_bridges.spice
+
+$(FLOW_BUILD)/flats_dwa_bridges.spice: $(FLOW_BUILD)/figures.txt $(FLOW_BRIDGES)
+	$(PYTHON) $(FLOW_BRIDGES) $< $@

@@ -64,7 +64,10 @@ module flats_model
   end
 
   // DWA
-  flats_dwa dwa (.clk(p1), .rst_n, .dwa_en, .t, .sel, .d);
+  // The model's integrators keep RST_N, so the synchronised reset is left open.
+  /* verilator lint_off PINCONNECTEMPTY */
+  flats_dwa dwa (.clk(p1), .rst_n, .dwa_en, .t, .sel, .d, .rst_sync_n());
+  /* verilator lint_on PINCONNECTEMPTY */
 
   // INTEGRATING PHASE
   // Both stages integrate in p2: int1 the input less the DAC, int2 the x1 that it sampled in p1.

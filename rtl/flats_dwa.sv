@@ -5,7 +5,8 @@ module flats_dwa (
   input  logic       dwa_en,
   input  logic [6:0] t,        // thermometer code, bubbles allowed
   output logic [6:0] sel,
-  output logic [2:0] d
+  output logic [2:0] d,
+  output logic       rst_sync_n  // releases the integrators with the logic
 );
 
   localparam logic [6:0] POSITION_0 = 7'b0000001;
@@ -30,6 +31,7 @@ module flats_dwa (
       reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_local_n = reset_sync[1];
+  assign rst_sync_n    = reset_sync[1];
 
   // DWA_EN SYNCHRONISER
   always_ff @(posedge clk or negedge reset_local_n)

@@ -31,11 +31,14 @@ xlip dl pr tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 xlin dr pl tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LATCH
-* 0.3 um channels keep the latch's own mismatch small against the input pairs
-xln ol or dl vssa sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrn or ol dr vssa sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlp ol or vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrp or ol vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* LVT devices, because regular ones sat in weak inversion at the metastable point at ss, 1.62 V and
+* -40 C (their thresholds add up to about 1.8 V) and regenerated with a time constant near 1.3 ns.
+* The NMOS area keeps the Vt sigma of the regular 3/0.3 pair. A 6 um PMOS pair held the nodes higher
+* while they regenerated and slowed the decision at ff_hot by 0.13 ns for about the same offset.
+xln ol or dl vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrn or ol dr vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp ol or vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrp or ol vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * RESET
 xrsol ol strb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

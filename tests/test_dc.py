@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dc  # noqa: E402
 import integrator_bench as bench  # noqa: E402
+import modulator  # noqa: E402
 
 LOG = """\
 mean_code = 5.012
@@ -14,6 +15,7 @@ err_pct = 6.8
 power_mw = 2.1
 vdda_mw = 1.9
 dac_mismatch_cycles = 0
+late_selection_cycles = 0
 units_early = 3
 """
 
@@ -57,7 +59,7 @@ def test_levels_are_pasted_and_drawn_ones_left_out(tmp_path):
     header.write_text(".param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt flats_int1 a b\n.ends\n")
-    text = dc.whole_deck(dc.DECK, header, netlist, 0.5)
+    text = modulator.whole_deck(dc.DECK, header, netlist, {"xin": 0.5}, [])
     assert text.startswith("*")
     assert ".param xin=0.5" in text
     assert ".subckt flats_modulator" in text
@@ -74,7 +76,7 @@ def test_a_missing_level_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("")
     with pytest.raises(bench.BenchError, match="missing"):
-        dc.whole_deck(deck, header, netlist, 0.5)
+        modulator.whole_deck(deck, header, netlist, {"xin": 0.5}, [])
 
 
 # MODEL AGREEMENT

@@ -76,13 +76,25 @@ def test_bench_script_fails_without_results(tmp_path):
 
 
 # CO-SIMULATION
-def test_cosim_deck_shows_rotation_and_delays(build):
+def routed(name, corner="tt_025C_1v80"):
+    text = (ROOT / "spice" / "flats_dwa_bridges.spice").read_text()
+    values = re.findall(rf"^\.param {name}_{corner} = ([\d.]+)n$", text, re.MULTILINE)
+    assert len(values) == 1, name
+    return float(values[0])
+
+
+def test_cosim_deck_shows_rotation_reset_and_delays(build):
     deck = (ROOT / "benches" / "dwa_cosim_demo.sp").read_text()
-    deck = deck.replace("$ROOT/build/dwa", str(build)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    deck = deck.replace("$ROOT/build/dwa", str(build)).replace("$ROOT", str(ROOT))
+    deck = deck.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     (build / "demo.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "demo.sp"], cwd=build, capture_output=True, text=True, timeout=600)
     assert figure(result.stdout, "cosim_mismatches") == 0
-    delays = dict(re.findall(r"^(sel_delay_ns|d_delay_ns) = ([\d.]+)$", result.stdout, re.MULTILINE))
-    # 0.753 ns of logic plus half of a 0.268 ns edge; 1.148 + 0.753 ns plus half of 0.618 ns
-    assert float(delays["sel_delay_ns"]) == pytest.approx(0.887, abs=0.02)
-    assert float(delays["d_delay_ns"]) == pytest.approx(2.21, abs=0.04)
+    delays = dict(re.findall(r"^(sel_delay_ns|d_delay_ns|rst_sync_delay_ns) = ([\d.]+)$", result.stdout, re.MULTILINE))
+
+    # logic delay plus half an output edge, and the clock bridge ahead of it for the registers
+    logic, clock = routed("dwa_logic_delay"), routed("dwa_bridge_clock_delay")
+    assert float(delays["sel_delay_ns"]) == pytest.approx(logic + routed("dwa_bridge_select_rise") / 2, abs=0.02)
+    assert float(delays["d_delay_ns"]) == pytest.approx(clock + logic + routed("dwa_bridge_register_rise") / 2, abs=0.04)
+    assert float(delays["rst_sync_delay_ns"]) == pytest.approx(clock + logic + routed("dwa_bridge_reset_rise") / 2,
+                                                               abs=0.04)

@@ -14,6 +14,7 @@ module tb_flats_dwa;
   logic [6:0] t = '0;
   logic [6:0] sel;
   logic [2:0] d;
+  logic       rst_sync_n;
 
   int failures = 0;
   int unsigned random_state = 32'd20260101;
@@ -23,12 +24,13 @@ module tb_flats_dwa;
   int wraps_seen = 0;
   int position_seen[7];
 
-  flats_dwa dut (.clk, .rst_n, .dwa_en, .t, .sel, .d);
+  flats_dwa dut (.clk, .rst_n, .dwa_en, .t, .sel, .d, .rst_sync_n);
 
   always #(PERIOD / 2) clk = ~clk;
 
   // INTEGER REFERENCE
-  // RST_N releases two edges late, DWA_EN is seen two edges late, D is the count of the last code.
+  // RST_N releases two edges late, and so does RST_SYNC_N. DWA_EN is seen two edges late, and D is the
+  // count of the last code.
   int         ref_release = 0;
   logic [1:0] ref_enable = '0;
   int         ref_position = 0;
@@ -59,12 +61,14 @@ module tb_flats_dwa;
   endfunction
 
   task automatic check(input logic [6:0] expected_sel, input int expected_d, input string where);
+    logic expected_release;
+    expected_release = (ref_release == 2);
     checks++;
-    if (sel !== expected_sel || d !== 3'(expected_d)) begin
+    if (sel !== expected_sel || d !== 3'(expected_d) || rst_sync_n !== expected_release) begin
       failures++;
       if (failures <= 20)
-        $display("mismatch %s at %0t: t=%b sel=%b (expected %b) d=%0d (expected %0d)",
-                 where, $time, t, sel, expected_sel, d, expected_d);
+        $display("mismatch %s at %0t: t=%b sel=%b (expected %b) d=%0d (expected %0d) rst_sync_n=%b (expected %b)",
+                 where, $time, t, sel, expected_sel, d, expected_d, rst_sync_n, expected_release);
     end
   endtask
 

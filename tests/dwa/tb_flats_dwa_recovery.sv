@@ -13,11 +13,12 @@ module tb_flats_dwa_recovery;
   logic [6:0] t = 7'b0000111;
   logic [6:0] sel;
   logic [2:0] d;
+  logic       rst_sync_n;
 
   int failures = 0;
   int invalid_states = 0;
 
-  flats_dwa dut (.clk, .rst_n, .dwa_en, .t, .sel, .d);
+  flats_dwa dut (.clk, .rst_n, .dwa_en, .t, .sel, .d, .rst_sync_n);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -88,7 +89,7 @@ module tb_flats_dwa_recovery;
   // RST_N RELEASE AT THE EDGE
   // Release lands in the same time step as the rising edge, before and after it.
   task automatic run_reset_at_edge(input bit after_edge);
-    int moved_at;
+    int moved_at, released_at;
     rst_n = 1'b0;
     dwa_en = 1'b1;
     t = 7'b0000011;
@@ -100,14 +101,20 @@ module tb_flats_dwa_recovery;
       #(PERIOD / 2) rst_n = 1'b1;
     end
     moved_at = -1;
+    released_at = -1;
     for (int edge_count = 1; edge_count <= 8; edge_count++) begin
       @(posedge clk);
       #15 check_cycle($sformatf("reset released at edge (%0d), edge %0d", after_edge, edge_count));
       if (moved_at < 0 && dut.pointer !== 7'b0000001) moved_at = edge_count;
+      if (released_at < 0 && rst_sync_n === 1'b1) released_at = edge_count;
+      if (released_at > 0 && rst_sync_n !== 1'b1) fail("RST_SYNC_N fell again after its release");
     end
     // Two edges of reset synchroniser and two of DWA_EN, one edge either way for the race
     if (moved_at < 4 || moved_at > 6)
       fail($sformatf("pointer first moved at edge %0d after an edge-aligned release", moved_at));
+    // The integrators start with the logic, so RST_SYNC_N rises with the pointer's own release
+    if (released_at < 0 || moved_at - released_at != 3)
+      fail($sformatf("RST_SYNC_N rose at edge %0d, the pointer first moved at edge %0d", released_at, moved_at));
   endtask
 
   // DWA_EN AT THE EDGE

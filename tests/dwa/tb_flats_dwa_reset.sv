@@ -14,21 +14,22 @@ module tb_flats_dwa_reset;
   logic [6:0] t = 'x;
   logic [6:0] sel;
   logic [2:0] d;
+  logic       rst_sync_n;
 
   int unknown_outputs = 0;
   int samples = 0;
 
-  flats_dwa dut (.clk, .rst_n, .dwa_en, .t, .sel, .d);
+  flats_dwa dut (.clk, .rst_n, .dwa_en, .t, .sel, .d, .rst_sync_n);
 
   always #(PERIOD / 2) if (clock_running) clk = ~clk;
 
   task automatic sample(input string where);
     samples++;
     // Icarus 13 returns 1 from $isunknown of a concatenation, so the XOR reduction is used
-    if ((^{sel, d}) === 1'bx) begin
+    if ((^{sel, d, rst_sync_n}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 20)
-        $display("unknown output %s at %0t: sel=%b d=%b", where, $time, sel, d);
+        $display("unknown output %s at %0t: sel=%b d=%b rst_sync_n=%b", where, $time, sel, d, rst_sync_n);
     end
   endtask
 

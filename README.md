@@ -38,52 +38,59 @@ corner the coefficients were set for (tt), and the signal transfer function is 1
 
 ## Results
 
-Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in
-clean-clone CI runs (`.ci/run`), bench and corner as named. The whole-modulator rows (dc with the model
-agreement, overload) are from revision e25a4b0, the model, logic and other rows from 92d68da, whose
-benches and blocks for them are the same.
-The first integrator (flats_int1) is drawn, and every bench that holds it (dc, overload, startup,
-settle, stab, ota_char, model) simulates its Magic extraction (capacitance only) with the other blocks
-as schematics. The offset samples (ota_offset, and those inside dc) and the headroom bench use its
-schematic. Rows with 5 mismatch samples give their least and greatest figure.
+Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in the
+clean-clone CI run (`.ci/run`) of revision 7219de3, bench and corner as named. The first integrator
+(flats_int1) is drawn, and every bench that holds it (dc, overload, startup, settle, stab, ota_char,
+model) simulates its Magic extraction (capacitance only) with the other blocks as schematics. The
+offset samples (ota_offset, and those inside dc) and the headroom bench use its schematic. Rows with 5
+mismatch samples give their least and greatest figure.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
-| DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | 1.13 / 0.63 | 0.80 / 0.43 | 0.84 / 0.51 | 1.05 / 0.67 | extracted int1 | dc |
-| Model against transistors, x = -0.5 / +0.5 (% of FS) | <= 1.0 | 0.65 / 0.14 | 0.43 / 0.06 | 0.42 / 0.09 | 0.52 / 0.14 | model, extracted int1 | dc |
-| Analog power (mW) | <= 5, tt | 2.18 | 1.71 | 1.96 | 2.73 | extracted int1 | dc |
-| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.26 | 9.91 | 9.99 | 9.27 | extracted int1 | settle |
-| Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 7 / 10 | 11 / 7 | 10 / 7 | 8 / 13 | extracted int1 | overload |
+| DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | 0.90 / 0.66 | 0.66 / 0.66 | 0.75 / 0.66 | 0.91 / 0.78 | extracted int1 | dc |
+| Model against transistors, x = -0.5 / +0.5 (% of FS) | <= 1.0 | 0.46 / 0.22 | 0.26 / 0.25 | 0.27 / 0.18 | 0.45 / 0.32 | model, extracted int1 | dc |
+| Analog power (mW) | <= 5, tt | 2.14 | | | | extracted int1 | dc |
+| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.24 | 9.89 | 9.95 | 9.16 | extracted int1 | settle |
+| Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 8 / 11 | 14 / 8 | 11 / 8 | 9 / 17 | extracted int1 | overload |
 | Phase margin int1, lower of both phases (deg) | >= 45 | 63.5 | 61.7 | 66.4 | 66.7 | extracted int1 | stab |
-| Phase margin int2, lower of both phases (deg) | >= 45 | 82.8 | 85.7 | 88.9 | 82.0 | extracted int1 | stab |
-| Phase margin of the CM loops, lowest (deg) | >= 45 | 89.1 | 80.4 | 85.8 | 92.4 | extracted int1 | stab |
-| Start-up, ramp and mid-run reset (cycles) | <= 16 | 6 | 5 | 6 | 6 | extracted int1 | startup |
-| Peak SNDR, 1 MHz, noise estimate (dB) | >= 62 | 65.1 to 67.0 | 64.6 to 68.1 | 64.6 to 67.1 | 63.1 to 66.4 | model | model |
-| SFDR at -6 dBFS (dBc) | >= 70 | **69.8** to 76.2 | 71.9 to 75.1 | **69.4** to 77.4 | **67.8** to 74.9 | model | model |
+| Phase margin int2, lower of both phases (deg) | >= 45 | 82.9 | 85.7 | 89.0 | 82.2 | extracted int1 | stab |
+| Phase margin of the CM loops, lowest (deg) | >= 45 | 89.2 | 80.4 | 85.9 | 92.4 | extracted int1 | stab |
+| Start-up, ramp and mid-run reset (cycles) | <= 16 | 6 | 5 | 6 | 7 | extracted int1 | startup |
+| Peak SNDR, 1 MHz, noise estimate (dB) | >= 62 | 66.9 to 67.4 | 66.1 to 67.5 | 66.2 to 67.2 | 64.4 to 67.4 | model | model |
+| SFDR at -6 dBFS (dBc) | >= 70 | **69.0** to 77.3 | 74.6 to 79.7 | 70.5 to 79.0 | **67.4** to 77.5 | model | model |
 | DWA testbench failures, and unknown outputs after reset | 0 | 0, 0 | | | | logic | dwa |
-| Routing violations / setup / hold slack (ns) of the DWA flow | 0 / >= 0 / >= 0 | 0 / 0.532 / 0.209 | | | | slow and fast Liberty | flow |
+| Routing violations / setup / hold slack (ns) of the DWA flow | 0 / >= 0 / >= 0 | 0 / 0.687 / 0.095 | | | | slow and fast Liberty | flow |
 
-The model's agreement is the difference of the mean codes. Its own are exactly 1.75 and 5.25, so the
-figure is the transistor run's error without mismatch. The stretch rows (66 dB, 76 dBc) are missed in 7
-and 18 of the 20 samples. In `dc` at tt the error without mismatch is 0.65 / 0.14% and
-the worst seeded OTA1 offset 0.48% of FS. The overload windows, each integrator's largest state over
-one period of a -2 dBFS tone, are 0.143 V (x1) and 0.094 V (x2) at tt. The model's curves and block
-figures are in `doc/datasheet.md`.
+Overload recovery is the first cycle after the overload from which both states stay inside their
+windows for 8 consecutive cycles, judged at zero input over the 32 cycles after it. Each window is the
+integrator's largest state once a cycle over one period of a -2 dBFS tone in the same run. The model's
+agreement is the difference of the mean codes, and the model's own are exactly 1.75 and 5.25. SFDR
+misses in 3 of the 20 samples, and the stretch rows (66 dB, 76 dBc) in 2 and 13. The model's curves and
+block figures are in `doc/datasheet.md`.
 
-Rows of the project's own, from the block budgets and the design review:
+Rows of the project's own, from the block budgets and the design review, in the same run:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
 | Cycles with D unlike the DAC units (dc, overload, startup) | 0 | 0 | 0 | 0 | 0 | extracted int1 | dc, overload, startup |
+| Selection margin to p2d, least of dc / overload / startup (ns) | >= 0 | 2.12 / 2.22 / 2.29 | 1.57 / 1.67 / 1.74 | 2.02 / 2.34 / 2.13 | 2.20 / 2.18 / 2.19 | extracted int1 | dc, overload, startup |
+| int2's loop leak 1 - a2, fitted once a cycle in dc | <= 0.054 | 0.0184 | 0.0171 | 0.0235 | 0.0215 | extracted int1 | dc |
+| int2's lowest summing node against VCMI (V) | >= -0.3 | -0.292 | -0.216 | -0.211 | -0.287 | extracted int1 | dc |
+| Bootstrap turn-off charge, worst of 0.45, 0.9, 1.35 V (fC) | <= 30 | 19.2 | 13.1 | 17.2 | 25.0 | schematic | bootstrap_turnoff |
 | 1 - a of int1 | <= 0.054 | 0.0125 | 0.0112 | 0.0150 | 0.0149 | extracted int1 | ota_char |
-| 1 - a of int2 | <= 0.054 | 0.0188 | 0.0178 | 0.0228 | 0.0219 | extracted int1 | ota_char |
-| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.242 | 0.219 | 0.212 | 0.278 | extracted int1 | ota_char |
-| OTA1 offset, worst of 10 seeds, input-referred (% of FS) | <= 1.0 | 0.836 | 0.714 | 0.815 | 0.874 | schematic | ota_offset |
-| Bootstrapped switch resistance, 0.45 to 1.35 V (kohm) | <= 2, ss_cold | | 0.439 | | | schematic | switch |
-| Switch headroom over the rule, signal / fixed nodes (V) | >= 0, ss_cold | | **-0.253** / 0.073 | | | schematic | headroom |
+| 1 - a of int2 | <= 0.054 | 0.0188 | 0.0178 | 0.0229 | 0.0220 | extracted int1 | ota_char |
+| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.242 | 0.219 | 0.213 | 0.279 | extracted int1 | ota_char |
+| OTA1 offset, worst of 10 seeds, input-referred (% of FS) | <= 1.0 | 0.464 | 0.397 | 0.449 | 0.478 | schematic | ota_offset |
+| Bootstrapped switch resistance, 0.45 to 1.35 V (kohm) | <= 2, ss_cold | | 0.435 | | | schematic | switch |
+| Switch headroom over the rule, signal / fixed nodes (V) | >= 0, ss_cold | | **-0.252** / 0.073 | | | schematic | headroom |
 | Quantizer decisions at thresholds +-2 mV, wrong | 0 | 0 | 0 | | 0 | schematic | quantizer_step |
-| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | 0.0942 | | | | schematic | comparator_offset |
+| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | 0.0986 | | | | schematic | comparator_offset |
 | DAC unit sigma, 10 samples of 7 units a side (%) | <= 0.1, tt | 0.0994 | | | | kit model | dac_units |
+
+The selection margin is the least over the cycles of the rise of p2d less the last edge of any DAC
+selection. At ss_cold it was -1.30 ns with the former latch, whose regular devices regenerated slowly at
+1.62 V and -40 C when y lay near a threshold; the latch's cross-coupled pairs are now LVT. int2's
+summing node keeps only 8 to 13 mV of its 0.3 V at tt and ff_hot.
 
 Bold figures miss their limit and are listed in `signoff/pending`, with the attempts made. The drawn
 first integrator is 196.8 by 198.8 um, passes KLayout's and Magic's DRC and matches its schematic in
@@ -129,6 +136,9 @@ The model and the logic have their own targets:
 - `make model-records CORNER=ff_hot` takes the block figures of the last `make model` at that corner
   and runs the long records that CI cannot hold: SNDR and SFDR from -60 to 0 dBFS and the DC transfer
   from -1 to +1 FS. It writes `doc/model_records_CORNER.md`, failures too.
+- `make flow-bridges` reads the routed DWA logic at the Liberty corner of each analog corner and
+  writes the bridge delays of the whole-modulator benches into `spice/flats_dwa_bridges.spice`, which
+  is committed. The flow bench fails when the committed file differs from what the flow routes.
 - `make dwa` runs the DWA testbenches (around the model, directed and random, recovery, and the
   Icarus reset test) and the OpenROAD flow (`make flow`, into `build/flow`).
 - `make plots` redraws the PNG curves in `doc/plots`: the phases at tt, the extracted settling at
@@ -148,7 +158,9 @@ run KLU with a 0.2 ns maximum step. A cycle costs 4.2 s of one core at tt on the
 difference of a 10-cycle run (48.3 s of analysis) and a 40-cycle run (173.8 s) of the dc deck, made
 side by side on an otherwise idle machine; that is over the 2.3 s that the architecture budgets.
 
-The clean-clone run of `.ci/run` of revision 99ccc1a took 37.7 minutes of wall time on 8 cores and
+The clean-clone run of `.ci/run` of revision 7219de3 took 68.0 minutes of wall time on 8 cores and 378
+CPU-minutes, with the rows of `signoff/flats.toml` taking 40.2 minutes and its three faults 23.0, so
+the whole CI is far over its aim (ci_time in `signoff/pending`). The table below is older. The clean-clone run of `.ci/run` of revision 99ccc1a took 37.7 minutes of wall time on 8 cores and
 264 CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests, both sign-off
 configurations and their planted faults. The CPU-minutes of each bench over its corners, from
 `tools/cost_table.py` on that run's folders (each run is one thread, so its wall time is its CPU time),
@@ -191,7 +203,7 @@ CPU-minutes over 2), over the 110 it aims at. This stands in `signoff/pending` a
 | crossings/ | the configuration of the crossings run, outside CI |
 | model/ | the real-number SystemVerilog model of the loop and its testbench |
 | flow/ | the OpenROAD flow settings, constraints and report script of the DWA logic |
-| tools/ | the spectrum measurement, the leak calculation, the bridge delays, the cost table and the curves |
+| tools/ | the spectrum measurement, the leak calculation, the bridge delays, the loop figures of the whole-modulator runs, the cost table and the curves |
 | tests/ | unit tests, logic testbenches, test cases and planted faults |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | design review, design notes and datasheet |

@@ -21,7 +21,10 @@ selection, so that int1 integrates u - v. int2 and the summer sample x1 in the f
 pointer and D[2:0] advance on p1's rising edge.
 
 RST_N low shorts the outputs of each integrator together, ties the summing nodes of the first
-integrator to VCMI and shorts those of the second together, and clears the DWA pointer. Its release and DWA_EN are synchronised to the pointer's clock inside the logic. With
+integrator to VCMI and shorts those of the second together, and clears the DWA pointer. It asserts at
+once, and its release is synchronised to the pointer's clock inside the logic, which releases the
+integrators and the pointer together at the second rise of p1 (rst_sync_n). DWA_EN is synchronised
+too. With
 DWA_EN low the pointer stays at position 0 and the DAC uses its units in a fixed order.
 
 ## Ports
@@ -63,33 +66,38 @@ p1 still shrinks to 7.1 ns at ss_cold.
 
 ## Performance
 
-Figures from the full `signoff run` of clean-clone CI runs (`.ci/run`). The whole-modulator rows (dc
-with the model agreement, overload) are from revision e25a4b0, and the rest from revision 92d68da,
-whose benches and blocks for them are the same, except that the seeded headers of comparator_offset
-now keep the corner's options beside the seed. Bold figures miss their limit and stand in `signoff/pending`. Where a
-row takes 5 mismatch samples, the least and the greatest of them are given.
+Figures from the full `signoff run` of the clean-clone CI run (`.ci/run`) of revision 7219de3. Bold
+figures miss their limit and stand in `signoff/pending`. Where a row takes 5 mismatch samples, the
+least and the greatest of them are given.
 
 | parameter | condition | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | 1.13 / 0.63 | 0.80 / 0.43 | 0.84 / 0.51 | 1.05 / 0.67 | extracted int1 |
-| Model against transistors (% of FS) | mean code at x = -0.5 / +0.5 | <= 1.0 | 0.65 / 0.14 | 0.43 / 0.06 | 0.42 / 0.09 | 0.52 / 0.14 | model and extracted int1 |
-| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.18 | 1.71 | 1.96 | 2.73 | extracted int1 |
-| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 10.26 | 9.91 | 9.99 | 9.27 | extracted int1 |
-| Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS | <= 20 | 7 / 10 | 11 / 7 | 10 / 7 | 8 / 13 | extracted int1 |
-| Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 6 | 5 | 6 | 6 | extracted int1 |
-| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 63.5 / 82.8 | 61.7 / 85.7 | 66.4 / 88.9 | 66.7 / 82.0 | extracted int1 |
-| Phase margin, CM loops (deg) | lowest | >= 45 | 89.1 | 80.4 | 85.8 | 92.4 | extracted int1 |
-| Peak SNDR (dB) | 1 MHz, -20 to -1 dBFS, noise estimate, 5 samples | >= 62 (66 stretch) | 65.1 to 67.0 | 64.6 to 68.1 | 64.6 to 67.1 | 63.1 to 66.4 | model |
-| SFDR (dBc) | -6 dBFS at 331 kHz, DWA on, 5 samples | >= 70 (76 stretch) | **69.8** to 76.2 | 71.9 to 75.1 | **69.4** to 77.4 | **67.8** to 74.9 | model |
-| 1 - a, int1 / int2 | leak | <= 0.054 | 0.012 / 0.019 | 0.011 / 0.018 | 0.015 / 0.023 | 0.015 / 0.022 | extracted int1 |
-| OTA1 offset, input-referred (% of FS) | worst of 10 seeds | <= 1.0 | 0.84 | 0.71 | 0.81 | 0.87 | schematic |
-| Comparator offset sigma (LSB) | 10 seeds of all seven | <= 0.1 | 0.094 | | | | schematic |
+| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | 0.90 / 0.66 | 0.66 / 0.66 | 0.75 / 0.66 | 0.91 / 0.78 | extracted int1 |
+| Model against transistors (% of FS) | mean code at x = -0.5 / +0.5 | <= 1.0 | 0.46 / 0.22 | 0.26 / 0.25 | 0.27 / 0.18 | 0.45 / 0.32 | model and extracted int1 |
+| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.14 | | | | extracted int1 |
+| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 10.24 | 9.89 | 9.95 | 9.16 | extracted int1 |
+| Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS, 8 cycles inside (see below) | <= 20 | 8 / 11 | 14 / 8 | 11 / 8 | 9 / 17 | extracted int1 |
+| Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 6 | 5 | 6 | 7 | extracted int1 |
+| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 63.5 / 82.9 | 61.7 / 85.7 | 66.4 / 89.0 | 66.7 / 82.2 | extracted int1 |
+| Phase margin, CM loops (deg) | lowest | >= 45 | 89.2 | 80.4 | 85.9 | 92.4 | extracted int1 |
+| Peak SNDR (dB) | 1 MHz, -20 to -1 dBFS, noise estimate, 5 samples | >= 62 (66 stretch) | 66.9 to 67.4 | 66.1 to 67.5 | 66.2 to 67.2 | 64.4 to 67.4 | model |
+| SFDR (dBc) | -6 dBFS at 331 kHz, DWA on, 5 samples | >= 70 (76 stretch) | **69.0** to 77.3 | 74.6 to 79.7 | 70.5 to 79.0 | **67.4** to 77.5 | model |
+| Selection margin to p2d (ns) | least over dc, overload and startup | >= 0 | 2.12 | 1.57 | 2.02 | 2.18 | extracted int1 |
+| 1 - a, int1 / int2 | leak, ota_char | <= 0.054 | 0.013 / 0.019 | 0.011 / 0.018 | 0.015 / 0.023 | 0.015 / 0.022 | extracted int1 |
+| int2's loop leak 1 - a2 | dc, fitted once a cycle | <= 0.054 | 0.018 | 0.017 | 0.023 | 0.022 | extracted int1 |
+| int2's lowest summing node against VCMI (V) | dc | >= -0.3 | -0.292 | -0.216 | -0.211 | -0.287 | extracted int1 |
+| Bootstrap turn-off charge (fC) | worst of 0.45, 0.9, 1.35 V | <= 30 | 19.2 | 13.1 | 17.2 | 25.0 | schematic |
+| OTA1 offset, input-referred (% of FS) | worst of 10 seeds | <= 1.0 | 0.46 | 0.40 | 0.45 | 0.48 | schematic |
+| Comparator offset sigma (LSB) | 10 seeds of all seven | <= 0.1 | 0.0986 | | | | schematic |
 | Bootstrapped switch (kohm) | 0.45 to 1.35 V | <= 2 | | 0.44 | | | schematic |
-| Switch headroom, signal / fixed nodes (V) | over the rule | >= 0 | | **-0.253** / 0.073 | | | schematic |
+| Switch headroom, signal / fixed nodes (V) | over the rule | >= 0 | | **-0.252** / 0.073 | | | schematic |
 
-The model agreement is the difference of the two mean codes. The model holds no charge injection and no
+Overload recovery is the first cycle after the overload from which both states stay inside their
+windows (their largest state over one period of a -2 dBFS tone) for 8 consecutive cycles, judged at
+zero input over the 32 cycles after the overload. The model agreement is the difference of the two
+mean codes. The model holds no charge injection and no
 systematic offset, so its mean codes are exactly 1.75 and 5.25, and the figure is the transistor run's
-own error without mismatch. SFDR misses in 4 of the 20 samples, through the comparators' random offsets
+own error without mismatch. SFDR misses in 3 of the 20 samples, through the comparators' random offsets
 (see the model section). The settling curve is drawn by `tools/plot_curves.py --settle-run` from the
 tt settle run of the CI of 92d68da, where it took 10.26 ns.
 
@@ -141,21 +149,25 @@ Long records of the model at ff_hot (`make model-records CORNER=ff_hot`, doc/mod
 flats_dwa rotates the thermometer code by a registered one-hot pointer. Its self-checking testbench
 around the model (`tests/dwa/tb_flats_dwa_model.sv`) drives it with the model's own codes over 20,000
 cycles of a tone that grows from -40 to +1 dBFS, and checks every cycle. The stock OpenROAD flow
-(`flow/`, sky130_fd_sc_hd, 90 by 90 um) meets the 25 ns clock and the 2.0 ns set_max_delay from t to
-sel at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate. Figures from
-the CI run of 92d68da:
+(`flow/`, sky130_fd_sc_hd, 90 by 90 um) meets the 25 ns clock at the slow (ss_n40C_1v60) and fast
+(ff_n40C_1v95) Liberty corners with a 5% derate. The set_max_delay from t to sel is the time from the
+comparators' decision at ss_cold (1.26 ns after p1 falls) to the earliest rise of p2d over the corners
+and crossings (3.45 ns, ff_hot). Figures of the flow and of the testbenches
+in the CI run of 7219de3:
 
 | row | limit | figure |
 |---|---|---|
 | testbench failures (model, directed, random, recovery) | 0 | 0 |
 | unknown outputs after reset (Icarus) | 0 | 0 |
 | routing violations | 0 | 0 |
-| worst setup slack (ns) | >= 0 | 0.532 (t to sel, slow) |
-| worst hold slack (ns) | >= 0 | 0.209 (fast) |
+| worst setup slack (ns) | >= 0 | 0.687 (t to sel, slow) |
+| worst hold slack (ns) | >= 0 | 0.095 (fast) |
 
-The routed t to sel delay is 1.47 ns at the slow corner and 0.46 ns at the fast one. The
-whole-modulator deck keeps its estimated bridge delays, because with the routed ones the overload
-recovery at tt took 24 cycles (pending).
+The whole-modulator benches take the routed delays of the logic at the Liberty corner of their analog
+corner (tt_025C_1v80, ss_n40C_1v60, ss_100C_1v60, ff_100C_1v95), from `spice/flats_dwa_bridges.spice`,
+which `make flow-bridges` writes. The routed t to sel delay is 0.72 ns at tt and 1.43 ns at
+ss_n40C_1v60, without the derate. Every whole-modulator bench prints the least time from the last
+selection edge to the rise of p2d (least over dc, overload and startup in the CI run of 7219de3: 2.12 ns at tt and 1.57 ns at ss_cold).
 
 ## Blocks
 

@@ -122,8 +122,74 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   and 1.569% in all, over the 1.5% limit. With ideal reference sources the same run gave 0.412%. A
   45 uA string gave 0.506%, but one wrong decision at ss_cold. The string is now 64 uA, which gives 0
   wrong decisions at tt, ss_cold and ff_hot (`quantizer_step`).
-- The decision time at +-2 mV is 1.44 ns at ss_cold against the 1.0 ns budget (0.65 ns at tt, 0.48 ns
-  at ff_hot). The time is in the latch's regeneration at 1.62 V and -40 C. It is listed.
+- The decision at +-2 mV took 1.37 ns at ss_cold in `quantizer_step` (1.75 ns before the new
+  bootstrap), and the whole modulator missed its selection margin there (`dc`, x = -0.5, -1.30 ns).
+  Those cycles had y within a fraction of a mV of a threshold. The cause was the latch's regular
+  devices. At ss, 1.62 V and -40 C their thresholds add up to about 1.8 V (0.74 V nfet, 1.06 V pfet),
+  so the cross-coupled inverters met at about 0.66 V in weak inversion and regenerated with a time
+  constant near 1.3 ns. A scratch comparator with its preamplifier and the real strobe decided 0.1 mV
+  in 3.08 ns and 0.02 mV in 5.36 ns at ss_cold.
+- At that level both decoupling inverters switched, and the NOR latch sat with q and qb low until the
+  latch resolved. Positive decisions then showed an early edge on t, and negative ones waited for the
+  whole regeneration.
+- The cross-coupled pairs are now LVT devices: 4/0.5 NMOS, which keeps the Vt sigma of the old 3/0.3,
+  and 3/0.5 PMOS. The same scratch deck gives 1.23 ns at 0.1 mV and 1.39 ns at 0.02 mV at ss_cold
+  (0.82 and 0.91 ns at tt, 0.74 and 0.83 ns at ff_hot). `quantizer_step` gives 1.07 ns at ss_cold,
+  0.71 ns at tt and 0.62 ns at ff_hot with 0 wrong decisions and gs unchanged, `comparator_offset` at
+  tt 0.0986 LSB, and `dc` at ss_cold, x = -0.5, a selection margin of 1.43 ns with no late cycle.
+- A 6/0.5 LVT PMOS pair was tried first. It held the latch nodes higher while they regenerated and
+  slowed the decision at ff_hot to 0.76 ns for about the same offset. A wider regular PMOS pair (9/0.3)
+  made ss_cold worse (4.0 ns at 0.1 mV), because both devices stayed in weak inversion.
+- The +-2 mV decision is slower at tt and ff_hot than with the regular devices (0.66 and 0.49 ns
+  before), and the decoupling inverters still switch a little above the latch's metastable level at
+  ss_cold (0.77 against 0.73 V), so a near-threshold decision can still put a short glitch on t.
+- The offset row now has little margin (0.0986 against 0.1 LSB at tt). The model at ff_hot and ss_hot
+  with 5 samples on 4d8604b gave a peak SNDR of 64.4 to 67.4 and 66.2 to 67.2 dB, and an SFDR of
+  67.4 to 77.5 and 70.5 to 79.0 dBc (`signoff sim ... model --samples 5` at each corner).
+
+### Comparator offset storage (sfdr)
+
+The worst of the 20 model samples reaches only 67.8 dBc of SFDR, because the comparators' random
+offsets (0.094 LSB sigma at the summing node) reach the output shaped by a second-order NTF that
+suppresses them by 39 dB at 662 kHz and 32 dB at 993 kHz. The aim was about 0.05 LSB. Three attempts at
+output offset storage were run on scratch copies with `signoff sim`, and none was taken:
+
+- Attempt 1. Each preamplifier output drives its latch input through a 100 fF MIM, whose latch side
+  is held at vdda while p2d resets y and the ladder holds both references at tap_0. The StrongARM is
+  held off and reset during the storage too, so its inputs carry the same channel charge at storage
+  and at the strobe. `comparator_offset` at tt gave 0.084 LSB against 0.094, because what remains is
+  the latch's own offset over the preamplifier gain of about 5. With the latch inputs at vdda the
+  decision at ss_cold fell from 1.75 to 1.16 ns (`quantizer_step`, 0 wrong decisions).
+- Raising the gain ahead of the latch: 140 um loads gave 0.044 LSB over 4 seeds but 8 wrong decisions
+  at ss_cold, because the output no longer settled in p1. Tails of 16/4 (twice the current) gave
+  0.050 LSB over 10 seeds. Doubling the tail current without storage put the latch inputs at 0.77 V at
+  ss_cold and gave 4 wrong decisions.
+- Attempt 2. The 16/4 tails with 4.5/0.45 latch devices gave 0.045 LSB, 0 wrong decisions at tt,
+  ss_cold and ff_hot, and decisions of 0.68, 1.23 and 0.51 ns. In the model at ff_hot, 2 of 5 samples
+  failed, with comparator 0's threshold search at the edge of its window, and the others gave 70.07 to
+  73.61 dBc. While the latch side is held, each preamplifier output charges the whole coupling
+  capacitor through its 64 kOhm load, about 8.6 ns against an 11.5 ns p2d. The output starts the
+  storage saturated by the last cycle's y, so 5 to 50 mV of that state was left when the storage
+  ended, a threshold that depends on the previous decision. `comparator_offset` cannot see this,
+  because every search step starts from a settled operating point.
+- Attempt 3. An equalizer joined the two preamplifier outputs for the first 2.5 ns of p2d, so the
+  storage starts from the same state every cycle. With 100 fF couplings the model at ff_hot gave 65.15,
+  68.60, 66.35, 78.03 and 72.92 dBc, worse than the present circuit (67.77 to 74.94 dBc in the same
+  run set), and comparator 0 still sat 0.28 to 0.39 LSB high. With 50 fF couplings and 4/0.4 latch
+  inputs one decision at ss_cold took 4.9 ns, because the preamplifier output had not settled from its
+  saturation early in p1.
+- For storage in this preamplifier to work, the load times the coupling capacitance must be at most
+  about 3 ns, and an equalizer must clear the saturated state at the start of p2d. With resistive
+  loads that needs about three times today's gm, or a storage loop of its own (an auxiliary pair
+  nulling the output, held on small capacitors). That was not tried.
+
+Against storage stands scaling the summer and the pairs together by about four. Storage costs two
+100 fF MIMs, an equalizer, clamps and reset devices a comparator, 16/4 tails and about 0.13 mW, leaves
+the summing node's load as it is, and improves the decision time, but only once its own settling fits
+p2d. Scaling costs about 3500 um2 of MIM in the summer and four times the pairs and dividers, and four
+times the load on x1, x2 and the input, which moves the problem to the drawn OTAs and their settling.
+Neither is in the circuit, and `sfdr` stays listed.
+
 
 ## Whole modulator
 
@@ -207,21 +273,131 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   pattern at zero input, whose peaks brush the windows; the ff_hot miss was x1 at 0.13261 V against a
   0.13251 V window in cycle 23. With the new ratios x2 still comes within 0.7 mV of its window at tt,
   so the figure rests on a thin margin.
-- Per-cycle traces of the same runs give int2 a leak of 5 to 9.5% at ff_hot and about 4% at ss_hot,
-  against 2.3% from `ota_char` at ff_hot. At each fall of p1 its output common mode drops from 0.90 to
-  0.35 V and its summing node goes to -0.25 V, and charge is lost in the next p2. The first suspect
-  was the bootstrap's bottom-plate switch to VSSA turning on while the switch to the input still
-  conducts; the next note narrows it. It stands in `signoff/pending` as int2_leak_hot.
-- `benches/bootstrap_turnoff.sp` (`signoff sim signoff/flats.toml bootstrap_turnoff --corner C`, no
-  row yet) feeds one flats_bootstrap from 0.9 V through 3 kohm with 300 fF on its input (about an OTA
-  output with the summer's load) and 80 fF on its gate. At each fall of p1 it draws 148 fC from its
-  input at ff_hot, 120 fC at tt and 96 fC at ss_cold, and the input dips by 0.37, 0.31 and 0.26 V
-  (schematic). At the fall of p1 the discharge path pulls the gate down while the top PMOS (xpsw)
-  still joins it to the boost capacitor, whose bottom plate the input switch (xnin) still holds at the
-  input; the capacitor's charge is drawn from the input until the gate has fallen. A scratch copy of
-  the same deck, not kept, with the bottom-plate switch to VSSA closed on p2 rather than p1b, drew 98,
-  81 and 37 fC. The rest needs xpsw off before the discharge begins, which the series pull-up of its
-  gate (xpoff1, xpoff2) does not give, since xpoff2 waits for the gate to fall. Not yet mended.
+- Per-cycle traces of the same runs gave int2 a leak of 5 to 9.5% at ff_hot and about 4% at ss_hot,
+  against 2.3% from `ota_char` at ff_hot. At each fall of p1 its output common mode dropped from 0.90 to
+  0.35 V and its summing node went to -0.25 V, and charge was lost in the next p2.
+- The cause was the bootstrap's turn-off. At each fall of p1 it drew 96 to 148 fC from its input at
+  0.9 V (`bootstrap_turnoff`, one bootstrap fed from 3 kohm and 300 fF, ss_cold to ff_hot), and up to
+  169 fC at 1.35 V. Two paths overlapped. The gate discharge pulled the boost capacitor down through
+  the top PMOS (xpsw), which stayed on because its gate pull-up waited for the switch gate to fall. The
+  bottom plate went to VSSA on phb while xnin still joined it to the input. In the whole loop x2's
+  common mode dipped by 0.60 V at every fall of p1, and int2's summing nodes reached 0.51 V below VCMI
+  (dc at ff_hot, x = 0.5, on a copy of 9c3b726).
+- The fix is inside the cell, with its ports unchanged. A node koff is pulled to VSSA on phb through a
+  cascode, so xpoff2 lifts xpsw's gate to the top plate as the discharge begins. A weak PMOS holds koff
+  at the top plate while xpsw is on, so the pair regenerates. The bottom plate goes to VSSA on
+  bph = nor(ph, ph delayed by three long inverters), which rises 0.8 to 1.7 ns after the switch gate is
+  0.1 V over the input and falls with ph. The discharge itself stays on phb, since p2 rises only
+  0.23 ns after p1 falls at ff_hot (`phases`). Delaying the discharge by two inverters left the switch
+  on for 0.5 to 0.9 ns.
+- Each half alone was not enough. With the top PMOS turned off but the bottom plate still on phb, the
+  cell drew 90 to 96 fC. An earlier scratch copy with only the bottom plate on a later phase drew 37 to
+  98 fC.
+- `bootstrap_turnoff` now takes the worst of 0.45, 0.9 and 1.35 V. It gives 19.2 fC at tt, 13.1 fC at
+  ss_cold, 17.2 fC at ss_hot and 25.0 fC at ff_hot, against 147, 124, 156 and 169 fC before
+  (`signoff sim` at each corner). The worst is now at 0.45 V. The gate is 0.1 V over the input 0.24 to
+  0.40 ns after the middle of p1's fall, where it took 0.38 to 0.89 ns before. `switch` gives
+  0.435 kohm at ss_cold (0.439 before).
+- In dc at ff_hot, x = 0.5, x2's common-mode dip fell from 0.596 to 0.311 V, int2's lowest summing node
+  rose from -0.509 to -0.283 V against VCMI, and int2's loop leak fell from 0.0429 to 0.0216, about the
+  `ota_char` figure. Both runs were on copies of 9c3b726 that differ only in the cell. The rest of the
+  dip comes at p1's fall and p2's rise from elsewhere in the circuit and recovers within 1 ns. It was
+  not traced, and it leaves the summing node row with a thin margin at ff_hot.
+- For about 0.2 ns after p1 falls, xpoff2 has koff at VSSA on its gate and the top plate (up to
+  vin + 1.4 V) on its source. The former cell put the same stress on xpoff1.
+- The extra devices change the order of the mismatch draws in every deck that instantiates the
+  bootstrap ahead of the OTA. `ota_offset` at ff_hot reads 0.478% of FS, where the same bench with the
+  former cell read 0.874%. The samples are other dies, not a better OTA.
+
+### Limit of bootstrap_turnoff
+
+The limit follows from int2's junctions. Three switch junctions sit on each summing node in a p-well
+on VCMI (xtsp, xdsp, xrs). At ff and 125 C they carry 59 nA at 0.3 V of forward bias, 1.7 uA at 0.45 V
+and 16 uA at 0.55 V (the kit's diode model). The part that acts as a leak is the difference between the
+two sides, which by estimate stays under 0.1% of int2's state up to 0.3 V and reaches several per cent
+at 0.5 V and more, as the loop showed. Below 0.3 V, 1 - a2 therefore stays near its `ota_char` value
+(0.023 at ff_hot), inside the 0.054 budget.
+
+The two dc runs at ff_hot tie the bench's charge to the summing node. The charge at 0.9 V went from
+148 to 21.5 fC and the lowest summing node from -0.509 to -0.283 V, which is 1.79 mV per fC. x2's dip
+moved by 2.25 mV per fC, and 0.80 of it reaches the summing node, as Ci2 / (Ci2 + Cpi2 + Cps2) =
+150 / (150 + 29.0 + 8.4) predicts. The rest of the circuit accounts for 0.245 V, so the 0.3 V allowed
+leaves 0.055 V, or 31 fC, for the bootstrap. The row allows 30 fC at every corner.
+
+### Headroom of the CMFB and reset switches
+
+`headroom` at ss_cold gives -0.252 V on the CMFB output gates and -0.243 V on the output reset gates,
+which conduct through neither device from about 0.7 to 0.85 V. Three attempts were run on scratch
+copies of dc08f91 with the new bootstrap and flats_int1 simulated from its schematic, each beside a
+baseline run the same way (`signoff sim` at ss_cold unless named). None is in the circuit, because each
+needs flats_cmfb and the drawn flats_int1 redrawn with new ports.
+
+| figure at ss_cold | baseline | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| headroom, signal / fixed margin (V) | -0.252 / 0.073 | +0.289 / -0.294 | +0.288 / 0.073 | +0.140 / 0.073 |
+| settle (ns) | 7.28 | not run | 7.65 | 7.65 |
+| stab, pm_int1 / pm_int2 / pm_cm (deg) | 49.9 / 86.0 / 83.0 | not run | 49.5 / 84.3 / -180 | no figure |
+| ota_char at tt, 1 - a int1 / int2 | 0.0108 / 0.0188 | not run | 0.0097 / 0.0173 | 0.0108 / 0.0188 |
+
+- Attempt 1 used one CMFB set, charged to VCM - vbc in p2 and joined to the outputs in p1 through NMOS
+  gated by the x1 and x2 bootstraps. The output reset became two LVT NMOS across the outputs, each on
+  its own bootstrap, clocked on p1 AND rst and on p2 AND rst. With a single set int2's output common
+  mode stepped by about 0.1 V between the phases and sat at 1.0 to 1.2 V in reset, which failed int2's
+  xrs on the fixed rule.
+- Attempt 2 kept both sets: set b on the x1 and x2 bootstraps in p1, set a on one more bootstrap per
+  output clocked on p2, inside each integrator. The reset is as in attempt 1. Both headroom rows pass,
+  but `stab` read int2's common-mode loop in p1 as regenerative (53 dB and -162 deg at 0.1 MHz).
+- Attempt 3 is attempt 2 with 100 fF boost capacitors in the eight bootstraps inside the integrators.
+  It passes both headroom rows with less margin, and `stab` at ss_cold stops with no figure (phase
+  -100 deg at 0.1 MHz).
+- The common-mode loop is not regenerative. In p1 int2's summing nodes float, and Ci carries 0.8 of the
+  output common mode to the OTA inputs. At ss_cold the tail of int2's OTA sits only 75 to 80 mV above
+  its saturation voltage (Vds 0.19 V), so a rise of the input common mode cuts the tail current and
+  lifts the output further, an inner loop of gain 1.3 to 1.4 (0.5 at tt). The open loop then has a
+  right-half-plane pole near zero frequency, whose side follows a few mV of operating point: at
+  0.1 MHz the baseline reads 42 dB and -5 deg, attempt 2 53 dB and -162 deg, attempt 3 63 dB and
+  -100 deg. Above 1 MHz the three loops agree, crossing at 110 to 116 MHz with 83 to 89 deg. A
+  common-mode kick of about 6 mV with the clock held in p1 decays without overshoot in 0.99 ns
+  (baseline) and 1.33 ns (attempts 2 and 3), in scratch transients outside signoff at a 0.05 ns step
+  without a finer-step check. Set b's gates on fixed sources gave the same loop gain, and 20 fF on
+  either side of the break too, so neither the tracking gate nor the place of the break is the cause.
+- `stab` judges the phase at 0.1 MHz as if the open loop had no right-half-plane pole, so it cannot
+  judge this loop. The mend is a held-clock kick in the bench, or more tail headroom for int2's OTA at
+  ss_cold. Both stand in `signoff/pending`.
+
+## Overload recovery and the selection margin
+
+- The recovery count read the idle pattern. At zero input the 8-level quantizer has no level at 0, so
+  its error is 1/7 of FS every cycle and x1's idle peaks brush the tone's window. "The last cycle
+  outside within 24" then jumped between 8 and 24 with nothing changed in the circuit, and the routed
+  bridge delays were once dropped for a miss that was this count's.
+- Recovery is now the first cycle after the overload from which both states stay inside their windows
+  for 8 consecutive cycles, judged at zero input over the 32 cycles after the overload
+  (`tools/modulator_figures.py`). The windows are as before: each integrator's largest state once a
+  cycle over cycles 10 to 50 of the -2 dBFS tone, in the same run. An ideal CIFF loop with the
+  summer's a1, b1, a2, b2, states clipped at 2.5 FS and 0.12 mV rms of seeded input noise recovers in
+  6 cycles in each of 300 seeds at both signs (the unit test runs 40).
+- `overload` is now a command (`benches/overload.py`). The deck writes its waves, and the script takes
+  the states once a cycle, 1.3 ns after the clock's rise, and prints them with the figures. With the
+  routed delays, on the tree of dc08f91 with the former bootstrap and latch, `signoff sim` gave 8 and 11 cycles at tt
+  (xov = -1.25 and +1.25), 17 and 8 at ss_cold, 11 and 8 at ss_hot, and 9 and 11 at ff_hot. The 17 at
+  ss_cold is x2 settling out of its saturation: it swings by two cycles and drifts 0.02 V a cycle, and
+  it was 0.02 mV outside its 0.0827 V window in cycle 16. On 4d8604b (new bootstrap and latch) the
+  same point gives 14 cycles and a selection margin of 1.67 ns.
+- Every whole-modulator bench prints `sel_margin_ns`, the least over its cycles of the rise of p2d
+  less the last edge of any selection before it, from the same waves. At tt, ss_hot and ff_hot it is
+  1.7 to 2.5 ns. At ss_cold it was -1.30 ns in `dc` (x = -0.5) and in `overload`, with other cycles at
+  -0.84 and -0.04 ns. These are cycles in which y lies within a fraction of a mV of a threshold, which
+  the loop's idle patterns bring about often, and the StrongARM regenerates slowly at 1.62 V and -40 C.
+  The decision at +-2 mV was 1.37 ns there, and the late cycles imply about 4.2 ns after the strobe.
+  The latch's cross-coupled pairs are now LVT (section "Quantizer"), and the margin at ss_cold is
+  1.43 ns in `dc` at x = -0.5.
+- int2's leak in the loop is fitted to its states once a cycle over the 128 cycles of `dc`, as
+  x2[k+1] = a2 x2[k] + b2 x1[k] + c, where x1[k] is what int2 samples at the end of p1. With the new
+  bootstrap, on dc08f91 at x = -0.5, 1 - a2 is 0.0184 at tt, 0.0171 at ss_cold, 0.0234 at ss_hot and
+  0.0215 at ff_hot, against 0.0188 at tt from `ota_char`, so the model keeps the block figures of
+  `ota_char`. The lowest summing node is 0.289, 0.214, 0.210 and 0.286 V below VCMI, inside the 0.3 V
+  of the row but with little margin at tt and ff_hot.
 
 ## CMFB plates and the clocks
 
@@ -269,6 +445,11 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   shielded, `signoff sim crossings/flats_crossings.toml startup --corner ss_passives_low` gives 5
   cycles, with int1's common mode 36 to 46 mV above VCM from cycle 10 on. The other figures of the
   table are of the layout before that change and were not run again.
+- The crossings run now holds the selection margin (`startup_sel_margin`), and its phases bench gives
+  the earliest p2d. On 4d8604b, `signoff sim crossings/flats_crossings.toml startup --corner
+  ss_passives_low` gives 5 cycles, no cycle with D unlike the DAC and a selection margin of 1.71 ns,
+  with the bridges at ss_n40C_1v60. p2d rises 4.33 ns after p1 falls there in `phases` (3.94 ns at
+  ff_hot_low, 3.85 ns at ff_passives_high). The other crossing benches were not run again.
 
 ## Planted faults
 
@@ -363,13 +544,41 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   left out of synthesis, so the path maps to a22oi and nand4.
 - The flow put a delay cell (clkdlybuf4s15) on the ports and cut the setup slack to 0.13 ns. The port
   buffer is buf_2, and the slack is 0.53 ns.
-- The whole-modulator deck took its bridge delays from the routed figures, slow Liberty below 1.9 V
-  of vddd and fast above it. `startup` at ff_hot with them gave 6 cycles and no cycle with D unlike the
-  DAC units, but in the clean-clone CI of 92d68da overload recovery at tt took 24 cycles at
-  xov = -1.25 and 17 at +1.25, against 7 and 10 with the estimates, and 13 instead of 11 at ss_cold.
-  At tt the deck had the ss_n40C_1v60 delays (t to sel 1.47 ns, clk to sel 3.09 ns, where the
-  estimates were 0.75 and 1.90 ns). The cause was not traced, so the deck is back on the estimates and
-  `make flow-bridges` writes the routed figures into build/flow only.
+- The whole-modulator deck once took its bridge delays from the routed figures, slow Liberty below
+  1.9 V of vddd and fast above it. In the clean-clone CI of 92d68da overload recovery at tt then took 24
+  cycles at xov = -1.25 and 17 at +1.25, against 7 and 10 with the estimates. That mapping gave tt the
+  ss_n40C_1v60 delays, twice the tt ones (t to sel 1.42 against 0.71 ns, clk to sel 3.06 against
+  1.41 ns). The count itself was the larger fault: it read the idle pattern (section "Overload recovery
+  and the selection margin").
+- The whole-modulator benches now take their bridge delays from the routed flats_dwa at the Liberty
+  corner of each analog corner: the same process, then the nearest temperature, then the nearest
+  supply. tt gets tt_025C_1v80, ss_cold and ss_passives_low get ss_n40C_1v60, ss_hot gets
+  ss_100C_1v60, ff_hot and ff_passives_high get ff_100C_1v95, and ff_hot_low gets ff_100C_1v65.
+  flow/report.tcl reads the routed design with its SPEF at these corners as well as the sign-off slow
+  and fast ones. We take the delays without the 5% derate, because the derate is sign-off margin.
+  `make flow-bridges` writes them into spice/flats_dwa_bridges.spice, and the flow bench fails when that
+  file differs from what the layout gives. Three runs of the flow from an empty build/flow gave the
+  same DEF, the same figures and the same SPEF apart from its date line.
+- The bench script copies the corner's values into plain parameters (dwa_logic_delay and the rest)
+  ahead of the deck. ngspice evaluates `.param` lines in order, so a parameter that names another one
+  defined later in the pasted netlist is undefined.
+- The comparators' decision is placed 1.26 ns after p1 falls in flow/constraint.sdc. That is 1.07 ns of
+  decision at ss_cold (quantizer_step, +-2 mV, with the LVT latch) after the strobe, which rises
+  0.185 ns after p1 falls (phases at ss_cold). The DAC needs sel at 3.45 ns, the earliest rise of p2d over tt, ss_cold,
+  ss_hot, ff_hot and the three crossings (3.457 ns at ff_hot in phases). sel must hold until p2d
+  falls, at the latest 0.33 ns before p1 rises (ff_passives_high). The 2.19 ns budget pairs the slowest
+  decision with the earliest p2d, so it bounds every corner. With the decision at 1.94 ns (the former
+  latch) the budget was 1.51 ns and the setup slack 0.015 ns. Now the worst setup slack is 0.687 ns
+  (`make flow` on 4d8604b), and it moves one for one with either edge.
+- The SDC still takes p1 as 9.5 ns high, where `phases` gives 7.15 ns at ss_cold and up to 9.77 ns at
+  ff_hot. The set_max_delay from t to sel does not depend on it, and the paths from clk (pointer to sel
+  at 3.06 ns, d and rst_sync_n by p1's fall) are far from their limits either way.
+- p2d's rise after p1's fall in `phases` (ns): tt 3.807, ss_cold 4.579, ss_hot 5.098, ff_hot 3.457,
+  ff_hot_low 3.938, ss_passives_low 4.326, ff_passives_high 3.847. The 3.0 ns once estimated for
+  ss_passives_low is not seen in this bench, whose loads are estimates.
+- The hold slack fell from 0.209 to 0.095 ns when rst_sync_n was added. The worst hold check is now the
+  removal check of reset_sync[1] at the pointer flops' reset pins at the fast corner, because that
+  flop now also drives the port buffer.
 
 ## DWA logic and co-simulation
 
@@ -384,6 +593,17 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 - Verilator starts every flop at 0, and an asynchronous reset that is low from time 0 never sees an
   edge, so the pointer is all-zero until the first clock edge. The one-hot repair loads position 0 on
   that edge.
+- RST_N released the integrators at once, while the synchroniser held D at 0 until the third rise of
+  p1, so two -FS words followed every reset. flats_dwa now has an output, rst_sync_n, which is asserted
+  at once and released at the second rise of p1. It drives the clock generator's reset input through a
+  dac_bridge of its own. In a scratch run at tt with RST_N rising at 30 ns, the integrators' reset fell
+  at 69.3 ns, 1.5 ns after the second rise of p1, where it fell at 30.1 ns before. `startup` prints the
+  codes from the cycle of the mid-run release on.
+- The co-simulation wrapper's output vector has 11 bits. A deck run against the former 10-bit library
+  gave no error and shifted every output one node over (the demo deck read sel 6 where 3 was driven),
+  so `make build` must follow any change of the logic's ports.
+- The model's own integrators still leave their reset with RST_N, and its flats_dwa leaves rst_sync_n
+  open, so the model's first two codes after a reset differ from the circuit's. No row reads them.
 
 ## Simulation speed
 

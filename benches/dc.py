@@ -6,18 +6,21 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import characterise  # noqa: E402
 import integrator_bench as bench  # noqa: E402
 import model  # noqa: E402
+import model_compare  # noqa: E402
 import modulator  # noqa: E402
 from modulator import figures as loop  # noqa: E402
-import model_blocks  # noqa: E402
 import ota_offset  # noqa: E402
 
 ROOT = bench.ROOT
 DECK = ROOT / "benches" / "dc.sp"
 FIGURES = ("mean_code", "x_out", "err_pct", "power_mw", "vdda_mw", "dac_mismatch_cycles", "late_selection_cycles")
-# the 128 cycles of the mean code
+# the 128 cycles of the mean code, and the cycle before them, from which the model predicts the first
 LEAK_CYCLES = range(16, 144)
+TRACE_CYCLES = range(15, 144)
 CHECKED = (4, 143)
 
 
@@ -72,10 +75,16 @@ def main():
         # its own block runs at this corner, no mismatch and no noise, as the transistor run
         (folder / "model").mkdir(exist_ok=True)
         params = folder / "model" / "model_params.txt"
-        model_blocks.write_params(params, model_blocks.characterise(folder / "model", header, netlist))
+        characterise.write_params(params, characterise.characterise(folder / "model", header, netlist))
         model_code = model.dc_mean_code(folder / "model", params, xin)
         difference = model_difference(found["mean_code"], model_code)
-    except (bench.BenchError, model.ModelError, loop.FigureError, KeyError, ValueError) as error:
+
+        # CYCLE BY CYCLE
+        # from the transistors' states, input and D of each cycle, the model's states at the next
+        trace = model_compare.transistor_trace(waves, TRACE_CYCLES, xin, folder / "model" / "cycles.txt")
+        x1_rms, x2_rms = model_compare.cycle_differences(params, trace, folder / "model")
+    except (bench.BenchError, model.ModelError, model_compare.CompareError, characterise.CharacteriseError,
+            loop.FigureError, KeyError, ValueError) as error:
         print(f"dc: {error}", file=sys.stderr)
         return 1
 
@@ -89,6 +98,8 @@ def main():
     print(f"err_pct = {total:.4g}")
     print(f"model_mean_code = {model_code:.6g}")
     print(f"model_diff_pct = {difference:.4g}")
+    print(f"x1_cycle_rms_mv = {x1_rms:.4g}")
+    print(f"x2_cycle_rms_mv = {x2_rms:.4g}")
     return 0
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import spectrum  # noqa: E402
 from integrator_bench import BenchError  # noqa: E402
@@ -182,11 +183,11 @@ def main(argv=None):
         if args.params:
             params = args.params.resolve()
         else:
-            import model_blocks
-            figures = model_blocks.characterise(folder, Path(os.environ["SIGNOFF_HEADER"]),
+            import characterise
+            figures = characterise.characterise(folder, Path(os.environ["SIGNOFF_HEADER"]),
                                                 Path(os.environ["SIGNOFF_NETLIST"]))
             params = folder / "model_params.txt"
-            model_blocks.write_params(params, figures)
+            characterise.write_params(params, figures)
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
         report(sweep(folder, params, seed_of(os.environ)))

@@ -58,7 +58,7 @@ def whole_deck(deck, header, netlist, params, bridges):
     given = subcircuits(Path(netlist).read_text())
     header_text = Path(header).read_text()
     lines = deck.read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
+    if not lines or not lines[0].strip():
         raise bench.BenchError(f"{deck.name} has no title line")
     body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for name, value in params.items():
@@ -69,7 +69,9 @@ def whole_deck(deck, header, netlist, params, bridges):
         included = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line, re.I)
         sourced = re.fullmatch(r"(\s*)source\s+(\S+)\s*", line)
         if included:
-            path = ROOT / included.group(1)
+            path = deck.parent / included.group(1)
+            if not path.exists():
+                path = ROOT / included.group(1)
             if not path.exists():
                 raise bench.BenchError(f"{deck.name} includes {included.group(1)}, which is missing")
             text = path.read_text()

@@ -1,38 +1,53 @@
 // Real-number blocks of the FLATS loop: integrating-phase settling, tracking, quantizer and DAC.
 package flats_model_pkg;
 
-  // PHASE TABLE
-  // times from the fall of p1, T = 25 ns
-  localparam real PERIOD = 25.0e-9;
-  localparam real T_TRACK = 9.2e-9;      // p1 rise at 15.5 ns to p1e fall at 24.7 ns
-  localparam real T_INT1 = 11.5e-9;      // p2d from 3.5 to 15.0 ns: DAC plates on the references
-  localparam real T_INT2 = 14.5e-9;      // p2 from 0.5 to 15.0 ns
-
   // LEVELS
+  localparam real PERIOD = 25.0e-9;
   localparam real FULL_SCALE = 0.6;      // V, differential amplitude of 0 dBFS
-  localparam real REFERENCE = 0.6;       // VREFP - VREFN
   localparam real INPUT_CM = 0.9;
   localparam real OSR = 20.0;
   localparam int  UNITS = 7;
   localparam int  TRACK_POINTS = 9;
-  localparam int  SCAN_STEPS = 48;       // slew search grid over one window
-  localparam int  LOG_STEPS = 24;        // and its geometric start
-  localparam int  BISECTIONS = 30;
+  localparam real STEP = 0.05e-9;        // longest step of the phase solver
+  localparam real TWO_PI = 6.28318530717959;
+
+  // OTA INTO ITS LOAD
+  // A(f) = A0 (1 + jf/zero) / ((1 + jf/pole1)(1 + jf/pole2)), fitted to the AC run of one phase
+  typedef struct {
+    real a0;
+    real pole1;                          // Hz, output node
+    real pole2;                          // Hz, mirror
+    real zero;                           // Hz, negative in the right half-plane
+  } ota_t;
 
   typedef struct {
-    real a0;                             // V/V
-    real gbw;                            // Hz, OTA into its load
-    real slew;                           // V/s, differential
+    ota_t run;                           // integrating phase
+    ota_t hold;                          // p1, with the next stage sampling the output
+    real gbw;                            // Hz, unity crossing of the integrating phase
+    real slew;                           // V/s, differential, the lower bound of rise and fall
     real ci;
     real cs;
     real cpi;                            // stays on the virtual ground
     real cps;                            // switched with Cs
     real rs;                             // ohm, charge path of the integrating phase
+    real out_hold;                       // output capacitance in p1, per side
+    real joined;                          // its part that joins empty at p1's rise
   } integrator_t;
+
+  // PHASE TABLE
+  // clock edges after the fall of p1, from the phases bench of the corner
+  typedef struct {
+    real p2_rise;
+    real p2d_rise;
+    real p2_fall;
+    real p1_rise;
+    real p1e_fall;
+  } phases_t;
 
   typedef struct {
     integrator_t int1;
     integrator_t int2;
+    phases_t phases;
     real track_vin[TRACK_POINTS];
     real track_r[TRACK_POINTS];
     real track_c;
@@ -41,6 +56,7 @@ package flats_model_pkg;
     real dac_n[UNITS];
     real c1;
     real c2;
+    real vref;                           // VREFP - VREFN at the DAC plates in p2d
     real noise_in_rms;                   // V, in band, differential, a .noise estimate
   } params_t;
 
@@ -54,9 +70,21 @@ package flats_model_pkg;
     return values[name];
   endfunction
 
+  function automatic ota_t take_ota(ref real values[string], ref bit used[string], input string prefix);
+    ota_t o;
+    o.a0 = take(values, used, {prefix, "a0"});
+    o.pole1 = take(values, used, {prefix, "pole1_hz"});
+    o.pole2 = take(values, used, {prefix, "pole2_hz"});
+    o.zero = take(values, used, {prefix, "zero_hz"});
+    if (!(o.a0 > 0.0 && o.pole1 > 0.0 && o.pole2 >= o.pole1 && (o.zero > 0.0 || o.zero < 0.0)))
+      $fatal(1, "parameter file: the OTA fit %s has a value out of range", prefix);
+    return o;
+  endfunction
+
   function automatic integrator_t take_integrator(ref real values[string], ref bit used[string], input string stage);
     integrator_t p;
-    p.a0 = take(values, used, {stage, "_a0"});
+    p.run = take_ota(values, used, {stage, "_"});
+    p.hold = take_ota(values, used, {stage, "_hold_"});
     p.gbw = take(values, used, {stage, "_gbw_hz"});
     p.slew = take(values, used, {stage, "_slew_v_per_s"});
     p.ci = take(values, used, {stage, "_ci_f"});
@@ -64,13 +92,29 @@ package flats_model_pkg;
     p.cpi = take(values, used, {stage, "_cpi_f"});
     p.cps = take(values, used, {stage, "_cps_f"});
     p.rs = take(values, used, {stage, "_rs_ohm"});
-    if (!(p.a0 > 0.0 && p.gbw > 0.0 && p.slew > 0.0 && p.ci > 0.0 && p.cs >= 0.0 && p.cpi >= 0.0
-          && p.cps >= 0.0 && p.rs > 0.0))
+    p.out_hold = take(values, used, {stage, "_out_hold_f"});
+    p.joined = take(values, used, {stage, "_join_f"});
+    if (!(p.gbw > 0.0 && p.slew > 0.0 && p.ci > 0.0 && p.cs >= 0.0 && p.cpi >= 0.0 && p.cps >= 0.0 && p.rs > 0.0
+          && p.joined >= 0.0 && p.out_hold > p.joined))
       $fatal(1, "parameter file: %s has a value out of range", stage);
     return p;
   endfunction
 
-  function automatic params_t read_params(input string path);
+  function automatic phases_t take_phases(ref real values[string], ref bit used[string]);
+    phases_t f;
+    f.p2_rise = take(values, used, "phase_p2_rise_s");
+    f.p2d_rise = take(values, used, "phase_p2d_rise_s");
+    f.p2_fall = take(values, used, "phase_p2_fall_s");
+    f.p1_rise = take(values, used, "phase_p1_rise_s");
+    f.p1e_fall = take(values, used, "phase_p1e_fall_s");
+    if (!(0.0 < f.p2_rise && f.p2_rise <= f.p2d_rise && f.p2d_rise < f.p2_fall && f.p2_fall <= f.p1_rise
+          && f.p1_rise < f.p1e_fall && f.p1e_fall < PERIOD))
+      $fatal(1, "parameter file: the clock edges are out of order or beyond one period");
+    return f;
+  endfunction
+
+  // A file for int1 alone (whole = 0) needs int1, the clock edges, the DAC units and the reference.
+  function automatic params_t read_params(input string path, input bit whole = 1'b1);
     params_t p;
     real values[string];
     bit used[string];
@@ -99,6 +143,19 @@ package flats_model_pkg;
     $fclose(file);
 
     p.int1 = take_integrator(values, used, "int1");
+    p.phases = take_phases(values, used);
+    for (int k = 0; k < UNITS; k++) begin
+      p.dac_p[k] = take(values, used, $sformatf("dac_p_%0d", k));
+      p.dac_n[k] = take(values, used, $sformatf("dac_n_%0d", k));
+      if (!(p.dac_p[k] > 0.0 && p.dac_n[k] > 0.0))
+        $fatal(1, "parameter file: DAC unit %0d is not positive", k);
+    end
+    p.vref = take(values, used, "vref_v");
+    if (!(p.vref > 0.3 && p.vref < 0.9))
+      $fatal(1, "parameter file: vref_v out of range");
+    if (!whole)
+      return p;
+
     p.int2 = take_integrator(values, used, "int2");
     for (int k = 0; k < TRACK_POINTS; k++) begin
       p.track_vin[k] = take(values, used, $sformatf("track_vin_v_%0d", k));
@@ -107,13 +164,8 @@ package flats_model_pkg;
         $fatal(1, "parameter file: the switch table must rise in vin with positive resistance");
     end
     p.track_c = take(values, used, "track_c_f");
-    for (int k = 0; k < UNITS; k++) begin
+    for (int k = 0; k < UNITS; k++)
       p.thr[k] = take(values, used, $sformatf("thr_%0d", k));
-      p.dac_p[k] = take(values, used, $sformatf("dac_p_%0d", k));
-      p.dac_n[k] = take(values, used, $sformatf("dac_n_%0d", k));
-      if (!(p.dac_p[k] > 0.0 && p.dac_n[k] > 0.0))
-        $fatal(1, "parameter file: DAC unit %0d is not positive", k);
-    end
     p.c1 = take(values, used, "c1");
     p.c2 = take(values, used, "c2");
     p.noise_in_rms = take(values, used, "noise_in_rms_v");
@@ -127,169 +179,342 @@ package flats_model_pkg;
     return p;
   endfunction
 
-  // SETTLING OF THE INTEGRATING PHASE
-  // The bottom plates step at t = 0 and put the charge Q onto the top-plate node (Cs + Cps), which
-  // reaches the virtual ground through Rs. Cpi holds the virtual ground, Ci joins it to the output, and
-  // the OTA drives the output as tau vo' = -A0 vx - vo with tau = A0 / (2 pi GBW), or at +-SR while the
-  // rate it asks for is beyond SR. Charge is conserved on the node set {top plate, virtual ground}:
-  //   Q0 = (Cs + Cps) vt + Cpi vx + Ci (vx - vo)
-  // so two states remain, vx and vo.
+  // WINDOWS
+  // int1's charge moves from p2d's rise, int2's from p2's; both hand over at p2's fall, and the
+  // next stage takes the output at p1e's fall
+  function automatic real window_int1(phases_t f);
+    return f.p2_fall - f.p2d_rise;
+  endfunction
+
+  function automatic real window_int2(phases_t f);
+    return f.p2_fall - f.p2_rise;
+  endfunction
+
+  function automatic real window_track(phases_t f);
+    return f.p1e_fall - f.p1_rise;
+  endfunction
+
+  // INTEGRATOR STATE
+  // vx is the virtual ground, vo the output, and n the mirror's state: the OTA drives
+  //   vo' = 2 pi pole1 (-A0 m - vo),  m = k vx + n,  n' = 2 pi pole2 ((1 - k) vx - n),  k = pole2 / zero
+  // or +-SR while the rate it asks for is beyond SR. In the integrating phase the top plates
+  // (Cx = Cs + Cps) reach the virtual ground through Rs, and charge is conserved on {top plate,
+  // virtual ground}:
+  //   Q = Cx vt + Cpi vx + Ci (vx - vo)
+  // In p1 the top plates are gone (Cx = 0), so vx follows vo through Ci.
 
   typedef struct {
     real vx;
+    real n;
     real vo;
   } state_t;
 
   typedef struct {
-    real q0;                             // conserved charge
-    real cx;                             // Cs + Cps
+    real e[9];                           // row-major 3 x 3
+  } matrix_t;
+
+  typedef struct {
+    ota_t ota;
+    real cx;
     real cv;                             // Cpi + Ci
-    real ctot;                           // Cs + Cps + Cpi + Ci
-    real g;                              // 1 / (Cx Rs), or 0 with no switched capacitor
-    real tau;
-  } phase_t;
+    real ci;
+    real g;                              // 1 / Rs
+    real slew;
+    real h;                              // step
+    int steps;
+    matrix_t phi;                        // exp(M h) of the linear mode
+  } segment_t;
 
-  function automatic phase_t phase_of(integrator_t p, real q0);
-    phase_t f;
-    f.q0 = q0;
-    f.cx = p.cs + p.cps;
-    f.cv = p.cpi + p.ci;
-    f.ctot = f.cx + f.cv;
-    f.g = (f.cx > 0.0) ? 1.0 / (f.cx * p.rs) : 0.0;
-    f.tau = p.a0 / (2.0 * 3.14159265358979 * p.gbw);
-    return f;
+  function automatic real mirror_k(ota_t o);
+    return o.pole2 / o.zero;
   endfunction
 
-  // rate of vo that the linear OTA asks for
-  function automatic real demand(integrator_t p, phase_t f, state_t s);
-    return (-p.a0 * s.vx - s.vo) / f.tau;
-  endfunction
-
-  // fully settled output: vx = vt = -vo / A0 in the charge balance
-  function automatic real settled(integrator_t p, phase_t f);
-    return -p.a0 * f.q0 / (f.ctot + p.a0 * p.ci);
-  endfunction
-
-  // Linear mode, s' = M s + c, solved as s(t) = s_inf + exp(M t) (s(0) - s_inf), where
-  // exp(M t) = e^(m t) [cosh(d t) I + sinh(d t) / d (M - m I)], m = tr M / 2, d^2 = m^2 - det M.
-  function automatic state_t linear(integrator_t p, phase_t f, state_t s0, real t);
-    real m11, m12, m21, m22, m, d2, d, w, e_plus, e_minus, ch, sh;
-    state_t inf, s;
-    inf.vo = settled(p, f);
-    inf.vx = -inf.vo / p.a0;
-    m11 = (-f.g * f.ctot - p.ci * p.a0 / f.tau) / f.cv;
-    m12 = (f.g * p.ci - p.ci / f.tau) / f.cv;
-    m21 = -p.a0 / f.tau;
-    m22 = -1.0 / f.tau;
-    m = (m11 + m22) / 2.0;
-    d2 = m * m - (m11 * m22 - m12 * m21);
-
-    // e^(mt) cosh(dt) and e^(mt) sinh(dt)/d, kept apart so that stiff roots don't overflow
-    if (d2 > 0.0) begin
-      d = $sqrt(d2);
-      e_plus = $exp((m + d) * t);
-      e_minus = $exp((m - d) * t);
-      ch = (e_plus + e_minus) / 2.0;
-      sh = (d * t < 1.0e-6) ? t * $exp(m * t) : (e_plus - e_minus) / (2.0 * d);
-    end else if (d2 < 0.0) begin
-      w = $sqrt(-d2);
-      ch = $exp(m * t) * $cos(w * t);
-      sh = $exp(m * t) * $sin(w * t) / w;
-    end else begin
-      ch = $exp(m * t);
-      sh = t * $exp(m * t);
-    end
-
-    s.vx = inf.vx + (ch + sh * (m11 - m)) * (s0.vx - inf.vx) + sh * m12 * (s0.vo - inf.vo);
-    s.vo = inf.vo + sh * m21 * (s0.vx - inf.vx) + (ch + sh * (m22 - m)) * (s0.vo - inf.vo);
-    return s;
-  endfunction
-
-  // Slewing, vo = vo(0) + sign SR t. The virtual ground then follows a first-order law,
-  //   vx' = -alpha vx + beta + gamma t
-  function automatic state_t slewing(integrator_t p, phase_t f, state_t s0, real sign, real t);
-    real alpha, beta, gamma, slope, offset;
-    state_t s;
-    s.vo = s0.vo + sign * p.slew * t;
-    if (f.g == 0.0) begin
-      s.vx = s0.vx + p.ci / f.cv * (s.vo - s0.vo);
-      return s;
-    end
-    alpha = f.g * f.ctot / f.cv;
-    beta = (f.g * (f.q0 + p.ci * s0.vo) + p.ci * sign * p.slew) / f.cv;
-    gamma = f.g * p.ci * sign * p.slew / f.cv;
-    slope = gamma / alpha;
-    offset = (beta - slope) / alpha;
-    s.vx = offset + slope * t + (s0.vx - offset) * $exp(-alpha * t);
-    return s;
-  endfunction
-
-  // Ideal OTA (infinite GBW): vo = -A0 vx, one state
-  function automatic state_t ideal(integrator_t p, phase_t f, state_t s0, real t);
-    state_t s, inf;
-    real rate;
-    inf.vo = settled(p, f);
-    inf.vx = -inf.vo / p.a0;
-    rate = f.g * (f.ctot + p.a0 * p.ci) / (f.cv + p.a0 * p.ci);
-    s.vx = inf.vx + (-s0.vo / p.a0 - inf.vx) * $exp(-rate * t);
-    s.vo = -p.a0 * s.vx;
-    return s;
-  endfunction
-
-  // the linear OTA asks for more than SR, or a slewing one for no more
-  function automatic bit mode_ends(integrator_t p, phase_t f, state_t s, bit slew_mode, real sign);
-    real rate = demand(p, f, s);
-    return slew_mode ? sign * rate <= p.slew : (rate > p.slew || rate < -p.slew);
-  endfunction
-
-  function automatic state_t advance(integrator_t p, phase_t f, state_t s0, bit slew_mode, real sign, real t);
-    return slew_mode ? slewing(p, f, s0, sign, t) : linear(p, f, s0, t);
-  endfunction
-
-  // One integrating phase: the output at the end of the window. charge is what the bottom plates'
-  // step puts on the top-plate node (C V); x[n+1] = a x[n] + b w[n] is its fully settled form.
-  function automatic real integrate(integrator_t p, real vo0, real charge, real window);
-    phase_t f;
-    state_t start, s, probe;
-    bit slew_mode;
-    real sign, origin, previous, now, low, high, mid;
-
-    start.vo = vo0;
-    start.vx = -vo0 / p.a0;
-    f = phase_of(p, -charge + p.cpi * start.vx + p.ci * (start.vx - start.vo));
-    if (p.gbw > 1.0e300)
-      return ideal(p, f, start, window).vo;
-
-    // Scan the window; at each change of mode, find its time by bisection and restart the closed
-    // form from there. The grid is geometric near the start, where a fast loop's rate peaks well
-    // inside the first even step.
-    slew_mode = 0;
-    sign = 1.0;
-    origin = 0.0;
-    previous = 0.0;
-    for (int k = 1; k <= LOG_STEPS + SCAN_STEPS; k++) begin
-      now = (k <= LOG_STEPS) ? window / SCAN_STEPS * $pow(2.0, k - LOG_STEPS - 1) : window * (k - LOG_STEPS) / SCAN_STEPS;
-      s = advance(p, f, start, slew_mode, sign, now - origin);
-      if (mode_ends(p, f, s, slew_mode, sign)) begin
-        low = previous - origin;
-        high = now - origin;
-        for (int n = 0; n < BISECTIONS; n++) begin
-          mid = (low + high) / 2.0;
-          probe = advance(p, f, start, slew_mode, sign, mid);
-          if (mode_ends(p, f, probe, slew_mode, sign))
-            high = mid;
-          else
-            low = mid;
-        end
-        start = advance(p, f, start, slew_mode, sign, high);
-        if (!slew_mode)
-          sign = (demand(p, f, start) > 0.0) ? 1.0 : -1.0;
-        origin = origin + high;
-        slew_mode = !slew_mode;
+  function automatic matrix_t product(matrix_t a, matrix_t b);
+    matrix_t c;
+    for (int i = 0; i < 3; i++)
+      for (int j = 0; j < 3; j++) begin
+        c.e[3 * i + j] = 0.0;
+        for (int k = 0; k < 3; k++)
+          c.e[3 * i + j] += a.e[3 * i + k] * b.e[3 * k + j];
       end
-      previous = (now > origin) ? now : origin;
+    return c;
+  endfunction
+
+  // exp(A) by scaling and squaring of a Taylor series
+  function automatic matrix_t exponential(matrix_t a);
+    matrix_t term, sum;
+    real norm, row;
+    int squarings;
+    norm = 0.0;
+    for (int i = 0; i < 3; i++) begin
+      row = 0.0;
+      for (int j = 0; j < 3; j++)
+        row += (a.e[3 * i + j] < 0.0) ? -a.e[3 * i + j] : a.e[3 * i + j];
+      norm = (row > norm) ? row : norm;
     end
-    return advance(p, f, start, slew_mode, sign, window - origin).vo;
+    if (!(norm < 1.0e30))
+      $fatal(1, "flats_model: a phase's dynamics are not finite");
+    squarings = 0;
+    while (norm > 0.25) begin
+      norm /= 2.0;
+      squarings++;
+    end
+    for (int k = 0; k < 9; k++) begin
+      a.e[k] = a.e[k] / $pow(2.0, squarings);
+      sum.e[k] = (k % 4 == 0) ? 1.0 : 0.0;
+      term.e[k] = sum.e[k];
+    end
+    for (int order = 1; order <= 12; order++) begin
+      term = product(term, a);
+      for (int k = 0; k < 9; k++) begin
+        term.e[k] = term.e[k] / order;
+        sum.e[k] += term.e[k];
+      end
+    end
+    for (int k = 0; k < squarings; k++)
+      sum = product(sum, sum);
+    return sum;
+  endfunction
+
+  // Linear mode about the settled state, rows vx, n, vo:
+  //   vo' = w1 (-A0 (k vx + n) - vo)
+  //   n'  = w2 ((1 - k) vx - n)
+  //   vx' = (g (vt - vx) + Ci vo') / Cv,  with vt - vx = -(Cx + Cv) vx / Cx + Ci vo / Cx
+  function automatic matrix_t dynamics(segment_t s);
+    matrix_t m;
+    real w1, w2, k;
+    w1 = TWO_PI * s.ota.pole1;
+    w2 = TWO_PI * s.ota.pole2;
+    k = mirror_k(s.ota);
+    m.e[6] = -w1 * s.ota.a0 * k;
+    m.e[7] = -w1 * s.ota.a0;
+    m.e[8] = -w1;
+    m.e[3] = w2 * (1.0 - k);
+    m.e[4] = -w2;
+    m.e[5] = 0.0;
+    for (int j = 0; j < 3; j++)
+      m.e[j] = s.ci * m.e[6 + j] / s.cv;
+    if (s.cx > 0.0) begin
+      m.e[0] += -s.g * (s.cx + s.cv) / (s.cx * s.cv);
+      m.e[2] += s.g * s.ci / (s.cx * s.cv);
+    end
+    return m;
+  endfunction
+
+  function automatic segment_t segment(integrator_t p, ota_t o, real cx, real window);
+    segment_t s;
+    matrix_t m;
+    s.ota = o;
+    s.cx = cx;
+    s.cv = p.cpi + p.ci;
+    s.ci = p.ci;
+    s.g = 1.0 / p.rs;
+    s.slew = p.slew;
+    s.steps = (window > 0.0) ? int'($ceil(window / STEP)) : 0;
+    s.h = (s.steps > 0) ? window / s.steps : 0.0;
+    for (int k = 0; k < 9; k++)
+      s.phi.e[k] = 0.0;
+    if (s.ota.pole1 > 1.0e300)
+      return s;
+    m = dynamics(s);
+    for (int k = 0; k < 9; k++)
+      m.e[k] = m.e[k] * s.h;
+    s.phi = exponential(m);
+    return s;
+  endfunction
+
+  // the charge of the node set, and the state that it settles to
+  function automatic real charge_of(segment_t s, state_t x, real vt);
+    return s.cx * vt + s.cv * x.vx - s.ci * x.vo;
+  endfunction
+
+  function automatic state_t settled(segment_t s, real q);
+    state_t x;
+    x.vx = q / (s.cx + s.cv + s.ota.a0 * s.ci);
+    x.n = (1.0 - mirror_k(s.ota)) * x.vx;
+    x.vo = -s.ota.a0 * x.vx;
+    return x;
+  endfunction
+
+  // a state held long at output vo
+  function automatic state_t resting(ota_t o, real vo);
+    state_t x;
+    x.vo = vo;
+    x.vx = -vo / o.a0;
+    x.n = (1.0 - mirror_k(o)) * x.vx;
+    return x;
+  endfunction
+
+  function automatic real demand(segment_t s, state_t x);
+    return TWO_PI * s.ota.pole1 * (-s.ota.a0 * (mirror_k(s.ota) * x.vx + x.n) - x.vo);
+  endfunction
+
+  function automatic state_t linear_step(segment_t s, state_t x, state_t target);
+    real e[3], f[3];
+    state_t y;
+    e[0] = x.vx - target.vx;
+    e[1] = x.n - target.n;
+    e[2] = x.vo - target.vo;
+    for (int i = 0; i < 3; i++)
+      f[i] = s.phi.e[3 * i] * e[0] + s.phi.e[3 * i + 1] * e[1] + s.phi.e[3 * i + 2] * e[2];
+    y.vx = target.vx + f[0];
+    y.n = target.n + f[1];
+    y.vo = target.vo + f[2];
+    return y;
+  endfunction
+
+  // Slewing over one step: vo ramps at sign SR, vx follows a first-order law
+  //   vx' = -alpha vx + beta + gamma t
+  // (or the ramp through Ci alone when Cx = 0), and the mirror follows vx.
+  function automatic state_t slew_step(segment_t s, state_t x, real q, real sign);
+    real rate, alpha, beta, gamma, slope, offset, decay, w2, k, t, residue;
+    state_t y;
+    t = s.h;
+    rate = sign * s.slew;
+    y.vo = x.vo + rate * t;
+    if (s.cx > 0.0) begin
+      alpha = s.g * (s.cx + s.cv) / (s.cx * s.cv);
+      beta = (s.g * (q + s.ci * x.vo) / s.cx + s.ci * rate) / s.cv;
+      gamma = s.g * s.ci * rate / (s.cx * s.cv);
+      slope = gamma / alpha;
+      offset = (beta - slope) / alpha;
+      decay = x.vx - offset;
+    end else begin
+      alpha = 0.0;
+      slope = s.ci * rate / s.cv;
+      offset = x.vx;
+      decay = 0.0;
+    end
+    y.vx = offset + slope * t + decay * $exp(-alpha * t);
+
+    // n' = w2 ((1 - k) vx - n) driven by offset + slope t + decay e^(-alpha t)
+    w2 = TWO_PI * s.ota.pole2;
+    k = mirror_k(s.ota);
+    if (w2 == alpha)
+      alpha = alpha * (1.0 + 1.0e-9);
+    residue = (1.0 - k) * w2 * decay / (w2 - alpha);
+    y.n = (1.0 - k) * (offset + slope * t - slope / w2) + residue * $exp(-alpha * t)
+          + (x.n - (1.0 - k) * (offset - slope / w2) - residue) * $exp(-w2 * t);
+    return y;
+  endfunction
+
+  // One segment from state x with the node set's charge q, step by step: linear exactly, or slewing
+  // while the OTA asks for more than SR.
+  // A linear step that moves the output faster than SR on average slewed within it, although the
+  // rate at its start was within SR.
+  function automatic state_t step(segment_t s, state_t x, real q, state_t target);
+    real rate;
+    state_t y;
+    rate = demand(s, x);
+    y = linear_step(s, x, target);
+    if (rate > s.slew || y.vo - x.vo > s.slew * s.h)
+      return slew_step(s, x, q, 1.0);
+    if (rate < -s.slew || y.vo - x.vo < -s.slew * s.h)
+      return slew_step(s, x, q, -1.0);
+    return y;
+  endfunction
+
+  function automatic state_t advance(segment_t s, state_t x, real q);
+    state_t target;
+    target = settled(s, q);
+    for (int k = 0; k < s.steps; k++)
+      x = step(s, x, q, target);
+    return x;
+  endfunction
+
+  // Ideal OTA (infinite gain-bandwidth): vo = -A0 vx, and only Rs Cx remains
+  function automatic state_t ideal(segment_t s, state_t x, real q, real t);
+    state_t y, target;
+    real rate;
+    target = settled(s, q);
+    rate = s.g * (s.cx + s.cv + s.ota.a0 * s.ci) / (s.cx * (s.cv + s.ota.a0 * s.ci));
+    y.vx = target.vx + (x.vx - target.vx) * $exp(-rate * t);
+    y.vo = -s.ota.a0 * y.vx;
+    y.n = (1.0 - mirror_k(s.ota)) * y.vx;
+    return y;
+  endfunction
+
+  // INTEGRATING PHASE
+  // charge is what the bottom plates' step puts on the top plates (C V), which held the common
+  // level; x[n+1] = a x[n] + b w[n] is its fully settled form
+  function automatic state_t integrate(segment_t s, state_t x, real charge);
+    real q;
+    q = -charge + charge_of(s, x, 0.0);
+    if (s.ota.pole1 > 1.0e300)
+      return ideal(s, x, q, s.h * s.steps);
+    return advance(s, x, q);
+  endfunction
+
+  // P1
+  // The top plates have left, so the node set is the virtual ground alone.
+  function automatic state_t hold(segment_t s, state_t x);
+    if (s.ota.pole1 > 1.0e300)
+      return settled(s, charge_of(s, x, 0.0));
+    return advance(s, x, charge_of(s, x, 0.0));
+  endfunction
+
+  // An empty capacitor joins the output: it shares the output's charge, and the virtual ground
+  // follows through Ci.
+  function automatic state_t share(integrator_t p, state_t x);
+    real kick;
+    kick = -x.vo * p.joined / p.out_hold;
+    x.vo += kick;
+    x.vx += p.ci * kick / (p.ci + p.cpi);
+    return x;
+  endfunction
+
+  // ONE CYCLE
+  // integrating phase, the gap to p1, the next stage joining at p1's rise, p1 up to p1e's fall where
+  // the output is taken, and the rest of p1 up to the next integrating phase
+  typedef struct {
+    integrator_t p;
+    segment_t run;
+    segment_t gap;
+    segment_t hold;
+    segment_t idle;
+  } stage_t;
+
+  typedef struct {
+    stage_t int1;
+    stage_t int2;
+  } loop_t;
+
+  typedef struct {
+    state_t taken;
+    state_t next;
+  } cycle_t;
+
+  function automatic stage_t stage_of(integrator_t p, phases_t f, real start);
+    stage_t s;
+    s.p = p;
+    s.run = segment(p, p.run, p.cs + p.cps, f.p2_fall - start);
+    s.gap = segment(p, p.hold, 0.0, f.p1_rise - f.p2_fall);
+    s.hold = segment(p, p.hold, 0.0, f.p1e_fall - f.p1_rise);
+    s.idle = segment(p, p.hold, 0.0, PERIOD - f.p1e_fall + start);
+    return s;
+  endfunction
+
+  function automatic loop_t loop_of(params_t p);
+    loop_t l;
+    real cs;
+    cs = 0.0;
+    for (int k = 0; k < UNITS; k++)
+      cs += (p.dac_p[k] + p.dac_n[k]) / 2.0;
+    p.int1.cs = cs;
+    l.int1 = stage_of(p.int1, p.phases, p.phases.p2d_rise);
+    if (p.int2.ci > 0.0)
+      l.int2 = stage_of(p.int2, p.phases, p.phases.p2_rise);
+    return l;
+  endfunction
+
+  function automatic cycle_t cycle(stage_t s, state_t x, real charge);
+    cycle_t c;
+    x = integrate(s.run, x, charge);
+    x = hold(s.gap, x);
+    x = share(s.p, x);
+    c.taken = hold(s.hold, x);
+    c.next = hold(s.idle, c.taken);
+    return c;
   endfunction
 
   // TRACKING
@@ -309,7 +534,7 @@ package flats_model_pkg;
   function automatic real tracked(params_t p, real vin, real rate, real previous);
     real tau;
     tau = (switch_r(p, INPUT_CM + vin / 2.0) + switch_r(p, INPUT_CM - vin / 2.0)) / 2.0 * p.track_c;
-    return vin - tau * rate + (previous - vin) * $exp(-T_TRACK / tau);
+    return vin - tau * rate + (previous - vin) * $exp(-window_track(p.phases) / tau);
   endfunction
 
   // QUANTIZER
@@ -330,14 +555,14 @@ package flats_model_pkg;
   function automatic real dac_charge(params_t p, real sample, logic [UNITS-1:0] sel);
     real q = 0.0;
     for (int k = 0; k < UNITS; k++)
-      q += unit_c(p, k) * (sample - (sel[k] ? REFERENCE : -REFERENCE));
+      q += unit_c(p, k) * (sample - (sel[k] ? p.vref : -p.vref));
     return q;
   endfunction
 
   function automatic real dac_level(params_t p, logic [UNITS-1:0] sel);
     real q = 0.0, c = 0.0;
     for (int k = 0; k < UNITS; k++) begin
-      q += unit_c(p, k) * (sel[k] ? REFERENCE : -REFERENCE);
+      q += unit_c(p, k) * (sel[k] ? p.vref : -p.vref);
       c += unit_c(p, k);
     end
     return q / c;

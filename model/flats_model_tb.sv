@@ -20,14 +20,106 @@ module flats_model_tb;
 
   flats_model model (.p1, .p2, .rst_n, .dwa_en, .vin, .vin_rate, .t, .sel, .d, .x1, .x2, .y);
 
-  initial begin
-    string out_path;
+  function automatic string params_path();
+    string path;
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "flats_model_tb: no +params=FILE");
+    return path;
+  endfunction
+
+  // REPLAY
+  // Each line of the trace holds one cycle of a transistor run: x1 and x2 at its start, the input
+  // and its D. From the states of one line, the model predicts those of the next.
+  task automatic replay(string trace_path, string out_path);
+    params_t params;
+    loop_t   loop;
+    cycle_t  first, second;
+    state_t  state1, state2;
+    real     x1_start, x2_start, level, sample, plates, units;
+    int      code, previous, trace, file, count, cycles;
+    string   line;
+
+    params = read_params(params_path());
+    loop = loop_of(params);
+    trace = $fopen(trace_path, "r");
+    if (trace == 0)
+      $fatal(1, "flats_model_tb: can't read %s", trace_path);
+    file = $fopen(out_path, "w");
+    if (file == 0)
+      $fatal(1, "flats_model_tb: can't write %s", out_path);
+    $fdisplay(file, "# cycle x1_next x2_next");
+
+    // equal units: the DAC then depends on D alone
+    units = 0.0;
+    for (int k = 0; k < UNITS; k++)
+      units += unit_c(params, k);
+    previous = -1;
+    cycles = 0;
+    while ($fgets(line, trace) > 0) begin
+      if (line.len() == 0 || line.substr(0, 0) == "#")
+        continue;
+      count = $sscanf(line, "%f %f %f %d", x1_start, x2_start, level, code);
+      if (count != 4 || code < 0 || code > UNITS)
+        $fatal(1, "flats_model_tb: %s, not 'x1 x2 vin d': %s", trace_path, line);
+      plates = (previous < 0) ? level : params.vref * (2.0 * previous - UNITS) / UNITS;
+      sample = tracked(params, level, 0.0, plates);
+      state1 = resting(params.int1.hold, x1_start);
+      state2 = resting(params.int2.hold, x2_start);
+      first = cycle(loop.int1, state1, units * sample - units / UNITS * params.vref * (2.0 * code - UNITS));
+      second = cycle(loop.int2, state2, params.int2.cs * x1_start);
+      $fdisplay(file, "%0d %.9g %.9g", cycles, first.taken.vo, second.taken.vo);
+      previous = code;
+      cycles++;
+    end
+    $fclose(trace);
+    $fclose(file);
+    if (cycles < 2)
+      $fatal(1, "flats_model_tb: %s holds %0d cycles", trace_path, cycles);
+  endtask
+
+  // SETTLING STEP
+  // The settle bench's step: from reset, one cycle with +0.3 V in and every unit high takes x1 to
+  // about -0.3 V, and the next, with 0 V in and every unit low, back up by 0.6 V. The second
+  // integrating phase is written from p2d's rise.
+  task automatic settle_step(string out_path);
+    params_t  params;
+    loop_t    loop;
+    cycle_t   first;
+    state_t   x, target;
+    real      units, q, time_s;
+    int       file;
+
+    params = read_params(params_path(), 1'b0);
+    loop = loop_of(params);
+    units = 0.0;
+    for (int k = 0; k < UNITS; k++)
+      units += unit_c(params, k);
+    first = cycle(loop.int1, resting(params.int1.hold, 0.0), units * (0.3 - params.vref));
+    x = first.next;
+
+    file = $fopen(out_path, "w");
+    if (file == 0)
+      $fatal(1, "flats_model_tb: can't write %s", out_path);
+    $fdisplay(file, "# time_s x1");
+    q = -units * params.vref + charge_of(loop.int1.run, x, 0.0);
+    target = settled(loop.int1.run, q);
+    time_s = 0.0;
+    $fdisplay(file, "%.6e %.9g", time_s, x.vo);
+    for (int k = 0; k < loop.int1.run.steps; k++) begin
+      x = step(loop.int1.run, x, q, target);
+      time_s += loop.int1.run.h;
+      $fdisplay(file, "%.6e %.9g", time_s, x.vo);
+    end
+    $fclose(file);
+  endtask
+
+  // RECORD
+  // a coherent tone or a DC input, one code a cycle after the warm-up
+  task automatic record(string out_path);
     int    samples, warmup, bin, file, dwa;
     bit    dc_mode;
     real   amplitude_dbfs, amplitude, dc, frequency, now;
 
-    if (!$value$plusargs("out=%s", out_path))
-      $fatal(1, "flats_model_tb: no +out=FILE");
     if (!$value$plusargs("samples=%d", samples))
       samples = 8192;
     if (!$value$plusargs("warmup=%d", warmup))
@@ -78,6 +170,18 @@ module flats_model_tb;
       #9.4;
     end
     $fclose(file);
+  endtask
+
+  initial begin
+    string out_path, replay_path;
+    if (!$value$plusargs("out=%s", out_path))
+      $fatal(1, "flats_model_tb: no +out=FILE");
+    if ($value$plusargs("replay=%s", replay_path))
+      replay(replay_path, out_path);
+    else if ($test$plusargs("step"))
+      settle_step(out_path);
+    else
+      record(out_path);
     $finish;
   end
 

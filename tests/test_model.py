@@ -39,10 +39,15 @@ def unit_log():
     "Cpi = 0 gives the leak formula",
     "leak a alone",
     "Cpi on the virtual ground",
+    "two poles settle to the same charge",
+    "two poles against a fine Euler run",
     "infinite GBW settles exactly",
     "slewing all through p2d",
     "slewing, then settled",
     "slewing down",
+    "p1 keeps the charge",
+    "load joins empty",
+    "p1 settling against the hand calculation",
 ])
 def test_settling_case(unit_log, case):
     lines = [line for line in unit_log.splitlines() if line[5:].startswith(case + ":")]
@@ -82,6 +87,11 @@ def test_typical_file_runs(simulator, tmp_path):
     {"replace": ("int2_gbw_hz", "fast")},
     {"replace": ("c1", "2.1 extra")},
     {"replace": ("int1_rs_ohm", "0")},
+    {"drop": "int1_hold_pole2_hz"},
+    {"replace": ("int2_pole2_hz", "1e3")},
+    {"replace": ("int1_join_f", "2e-12")},
+    {"drop": "vref_v"},
+    {"replace": ("phase_p2_fall_s", "2e-9")},
     {"replace": ("track_vin_v_4", "0.3")},
     {"add": "int1_a0 = 50"},
     {"add": "int3_a0 = 50"},

@@ -11,10 +11,11 @@ clean-clone CI run of 99ccc1a, against a floor of 26 dB) is absorbed into the
 feedforward coefficients, which are computed by `tools/leak.py` from the simulated leak a = ((A0+1)Ci + Cpi)/D and gain b = A0 Cs/D of each integrator, with
 D = (A0+1)Ci + Cs + Cps + Cpi.
 
-SNDR and SFDR come from a real-number SystemVerilog model of the loop (`model/`), which solves each
-integrating phase for the charge moved through the switch resistance into an OTA of finite A0, GBW and
-slew rate, with the parasitic capacitances, and takes every figure from block runs at the same corner
-and mismatch sample (`benches/model_blocks.py`). The DWA logic runs inside that model in its own
+SNDR and SFDR come from a real-number SystemVerilog model of the loop (`model/`). It follows each
+integrator through both phases: the charge moved through the switch resistance into an OTA with two
+poles, a zero and a slew limit in the integrating phase, and the next stage's load in p1. Every figure
+comes from block runs at the same corner and mismatch sample, made by the plain ngspice decks in
+`model/` and the script `model/characterise.py` that runs them. The DWA logic runs inside that model in its own
 testbench and goes through the stock OpenROAD flow (`flow/`).
 
 ## Block diagram

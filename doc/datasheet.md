@@ -113,6 +113,11 @@ by R(vin) C of the bootstrapped switch. The summer, the seven thresholds of the 
 of the sample and the DWA logic itself (`rtl/flats_dwa.sv`) close the loop, and the .noise estimate of
 the first integrator is added as seeded samples.
 
+A mismatch sample of the model is not one die. Each block is simulated in its own deck under the
+sample's seed, and ngspice draws mismatch in the order in which a deck holds its devices, so the
+thresholds, the DAC units and the OTAs of one sample are independent draws of the kit's mismatch rather
+than the parts of one circuit.
+
 Block figures of mismatch sample 1 at each corner, as the `model` bench printed them in the CI run of
 revision 92d68da:
 

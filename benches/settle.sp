@@ -69,7 +69,9 @@ xq ysp ysn vrefp vrefn strb t0 t1 t2 t3 t4 t5 t6 vdda vssa flats_quantizer
 
 .control
 save v(x1p) v(x1n) v(p2d) v(p2) v(x2p) v(x2n) v(vdda)
-tran 20p 220n
+* the settling time reads 0.01 ns longer with 30 ps steps than with 20 ps at tt, and 0.04 ns longer
+* with 0.1 ns steps, so the step stays capped at 30 ps
+tran 20p 220n 0 30p
 let half = v(vdda)[0]/2
 meas tran tp2d when v(p2d)=$&half rise=1 from=196n
 meas tran tp2f when v(p2)=$&half fall=1 from=196n

@@ -21,7 +21,9 @@ def settle(folder):
 .control
 set num_threads=1
 set filetype=ascii
-tran 20p {bench.T_INTEGRATE + 0.2e-9:.4g} {bench.T_HOLD - 0.2e-9:.4g}
+* int2's common-mode loop gain in the hold phase reads 0.1 dB high with 30 ps steps at ss_cold and 0.2 dB
+* with 40 ps, so the step stays capped at 30 ps
+tran 20p {bench.T_INTEGRATE + 0.2e-9:.4g} {bench.T_HOLD - 0.2e-9:.4g} 30p
 write settled.raw
 .endc
 .end

@@ -241,3 +241,41 @@ Review of the model, the logic and the drawn integrator
        reset, so the integrators leave reset with the logic.
      - ``startup`` prints the codes after the mid-run release; the DWA testbenches check rst_sync_n
        against the second synchroniser stage.
+   * - R21
+     - The model restarted every integrating phase from vx = -vo/A0 and gave int2 and the summer the
+       x1 of the end of p2, so it dropped the summing node's charge at each boundary and never applied
+       the p1 load.
+     - the model fails or passes rows for reasons silicon does not have
+     - The model carries vx, the mirror state and vo across every boundary, solves p1 with its own
+       fit, feedback factor and clock edges from the phases bench, joins the next stage's capacitors
+       at p1's rise, and hands x1 over at p1e's fall. Its reference is the one at the DAC plates.
+     - ``tests/model/tb_flats_model_unit.sv`` (p1 keeps the charge, p1 settling against the hand
+       calculation, the earlier cases); row ``model_cycle_x1``.
+   * - R22
+     - A single-pole OTA hid the mirror pole: the 2 um mirror moved the transistors' settling from
+       10.26 to 11.38 ns and the model's only from 10.98 to 11.28 ns.
+     - the model cannot see the fault class it exists for
+     - Two poles and a zero (OTA1's in the right half-plane) fitted to each OTA's gain into its load
+       in each phase, and three states. The model's settling of the settle step now moves from 10.13
+       to 11.18 ns with the 2 um mirror, against the transistors' 10.25 and 11.40 ns.
+     - row ``model_settling`` (within 0.5 ns of the extracted settle bench at every corner).
+   * - R23
+     - The model was compared with the transistors only on the DC mean code, which settling hardly
+       moves.
+     - the one comparison cannot catch a wrong model
+     - ``dc`` replays each cycle of its transistor run in the model, from the sampled x1 and x2, the
+       input and D, and prints the rms of the next-cycle differences of x1 and x2.
+     - row ``model_cycle_x1`` (1.2 mV at every corner); ``tests/test_model_compare.py`` (a recorded
+       tt trace passes, and the same with OTA1's gain-bandwidth cut by four fails).
+   * - R24
+     - A mismatch sample of the model was described as if it were one die.
+     - low
+     - The datasheet says that the blocks of a sample are independent draws, one deck each.
+     - datasheet, model section.
+   * - R31
+     - The cost of a cycle was measured under load, and a third of CI went to the faults, most of it
+       the model fault's 20 runs of sndr_peak.
+     - costs CI's 30-minute aim
+     - The model fault is aimed at ``sndr_typ``, one nominal run at tt. The characterisation decks run
+       on one thread each. The costs are tabled from one CI run.
+     - the README's cost table and ``ci_time`` in ``signoff/pending``.

@@ -470,13 +470,70 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 
 ## Real-number model
 
-- The model's integrating phase keeps two states, the virtual ground vx and the output vo, since the
-  charge on the top-plate node, Cpi and Ci is conserved. In the linear mode the 2 x 2 system is solved
-  in closed form, and while the OTA would ask for more than SR the output ramps and vx follows a
-  first-order law. The first cut scanned for the change of mode on 48 even steps of the window. The
-  unit test of a 2 V step at 50 V/us then read 2 V instead of 0.575 V: with Rs and the OTA fast, the
-  asked-for rate rises and falls inside the first 0.24 ns step, so the scan never saw it. The scan now
-  starts with 24 geometric steps.
+- The model follows each integrator through both phases and carries three states across every phase
+  boundary: the virtual ground vx, the OTA's mirror state and the output vo. In the integrating phase
+  the top plates reach the virtual ground through Rs and the charge on the top plates, Cpi and Ci is
+  conserved. At the fall of p2 the top plates leave, and in p1 only the virtual ground's charge is
+  conserved, while the next stage's sampling capacitors join the output empty at the rise of p1 (int2's
+  Cs2 and the summer's C1 on x1, the summer's C2 on x2). int2 and the summer take x1 and x2 at the fall
+  of p1e. The clock edges come from the phases bench of the same corner.
+- The first model restarted every integrating phase from vx = -vo/A0 and handed int2 the x1 of the end
+  of p2, which dropped the summing node's charge at each boundary and never applied the p1 load.
+- Each OTA is A0 (1 + jf/zero) / ((1 + jf/pole1)(1 + jf/pole2)) into its load, fitted in each phase to
+  the gain (y21 - y12)/y22 taken from two current injections with the loop closed, one into the
+  summing nodes and one into the outputs. The injection into the summing nodes alone includes the
+  feedforward through Ci, whose gain flattens at about -2.5 dB above 1 GHz. OTA1's zero lies in the
+  right half-plane near 0.93 GHz. With the zero held in the left half-plane the fit missed by 11 deg on
+  the extracted integrator and 16.5 deg on its schematic, and with either sign allowed every stage and
+  phase fits within 1.1 deg and 0.08 dB below the unity crossing (tt).
+- Each phase is stepped at 0.05 ns or less. A linear step is exact, from the matrix exponential of the
+  three-state system about its settled state. While the OTA asks for more than SR, the output ramps at
+  SR and the virtual ground and the mirror follow in closed form. The slew parameter is still the lower
+  of the largest rising and falling rates in the characterisation's steps, which settle linearly, so
+  it is a lower bound of the slew rate and the model's slewing is pessimistic.
+- The first cut chose each step's mode from the rate at its start. With a fast OTA and a small Rs the
+  rate rises within the first step, so the unit test of a 2 V step read 2 V instead of 0.575 V. A
+  linear step that moves the output faster than SR on average is now taken as slewing.
+- The characterisation is plain ngspice decks in `model/`, run by `model/characterise.py`. A typed
+  list of about 76 nodes is pinned by inductors to the states of a transient, which fixes the operating
+  points of the tracking and integrating phases and leaves the nodes free above 100 kHz. The extracted
+  block names its inner nodes otherwise (`xdac_xu0_botp` against `xdac.xu0.botp`), and twenty 1 mOhm
+  resistors in `model/loop.sp` join each pair of spellings. The floating summer nodes and bootstrapped
+  gates get an `.ic`, and a log that shows a transient operating point is refused, since the pins do
+  nothing there.
+- Switch resistances are now measured between nodes rather than read from gds, so they include the
+  kit's diffusion resistance (about 34 Ohm at each of drain and source): Rs rose by 8 to 10%.
+- The extracted DAC units carry about 1.2 fF of wiring to the top plate each, 2.5% of a unit. The unit
+  capacitances are now the charge into the top plates per volt on each unit's bottom plates, so this
+  wiring counts in Cs. With the MIM values alone, the model's next-cycle x1 differed from the
+  transistors' by 3.2 mV rms (dc at tt, x = 0.5, revision 6d2df23), against 0.30 mV now.
+- The first characterisation decks left out `set num_threads=1`, and ngspice spread its device
+  evaluation over threads: the threshold search took 83 CPU-seconds against 49 for the same deck with
+  the line, side by side, and the whole characterisation 210 against 111.
+- The model's reference is VREFP - VREFN at the DAC units' plates about 8 ns into p2d of the
+  characterisation's transient (0.5972 V at tt), so it holds the pins' resistance and the ladder's
+  current.
+- The model's settling of the settle bench's step misses the 0.5 ns of model_settling at ff_hot:
+  9.96 ns against the transistors' 9.16 ns (`signoff sim signoff/flats.toml settle --corner ff_hot`).
+  The slew parameter, the lower of the largest rising and falling rates of the characterisation's two
+  steps, is 140 V/us there, from the second step, which is half the size of the first and settles
+  linearly. The first reaches 241 V/us and the settle step itself 249 V/us. Three attempts, on the
+  block figures of the settle runs at tt, ss_cold and ff_hot:
+  - attempt 1, the lower rate as the slew parameter (kept): 0.12, 0.02 and 0.79 ns from the
+    transistors;
+  - attempt 2, the faster rate, still a lower bound since the symmetrical OTA's differential output
+    slews alike both ways: 0.37, 0.91 and 0.40 ns (the linear model settles in 8.98 ns at ss_cold,
+    where the transistors take 9.89 ns while reaching 334 V/us);
+  - attempt 3, the faster rate as the limit of a soft, tanh-shaped output rate, as a differential pair
+    gives, in a Python copy of the solver stepped by RK4 at 0.5 ps that matches the model's hard limit
+    within 3 ps: 0.28, 0.54 and 0.34 ns.
+  None meets 0.5 ns at every corner, so the row stands in `signoff/pending`. The transistors settle
+  more slowly than any of these at ss_cold, where the switches' thresholds are highest, which points to
+  a large-signal part of Rs that the model's operating-point Rs does not hold.
+- The model's next-cycle x1 differed from the
+  transistors' by 0.68 mV rms at tt (x = -0.5) and 0.59 mV at ff_hot (x = 0.5), and x2 by 0.05 mV or
+  less (`signoff sim signoff/flats.toml dc`). With OTA1's gain-bandwidth cut by four on the recorded
+  tt trace, x1 differs by 14.9 mV rms (tests/test_model_compare.py).
 - Verilator's `$sscanf` returns -1, not 3, when a line ends before a fourth conversion, so the
   parameter reader counts three conversions and then checks separately that no fourth word follows.
 - At tt without mismatch the block runs give A0 = 92.6, a GBW of 278 MHz and 161 V/us for OTA1 and
@@ -533,6 +590,11 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   63.9 dB of peak SNDR and 69.8 dBc of SFDR, because the leak is absorbed and the steps that int1
   must take are small. The planted fault is the second integrator sampling on six units a side
   instead of three, so b2 is about 2 against coefficients set for 1: peak SNDR 55.5 dB at tt.
+- The model's own settling of the settle bench's step moves with the 2 um mirror as the transistors'
+  does: 11.18 ns against 11.40 ns at tt on the patched copy, from 10.13 and 10.25 ns.
+- The fault of int2's sampling units reran sndr_peak's 20 runs. It is now aimed at sndr_typ, the model's
+  peak SNDR at tt without mismatch, one run: 50.85 dB on the patched copy against 67.01 dB
+  (`signoff sim signoff/flats.toml model --corner tt --samples 0`).
 - The characterisation first counted three sampling units of int2 and stopped on any other count,
   which would have caught that fault by an error. It now measures the units that the netlist holds.
 

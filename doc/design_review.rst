@@ -232,7 +232,8 @@ Review of the model, the logic and the drawn integrator
      - Three attempts at output offset storage failed in the model, because the storage cannot settle
        within p2d with the present preamplifier (design notes, "Comparator offset storage"). Not
        mended.
-     - ``sfdr`` with 5 samples at every corner, listed in ``signoff/pending``.
+     - ``sfdr`` with 5 samples at every corner: met in every sample since the model carries both
+       phases (R21), 70.85 dBc at worst.
    * - R30
      - RST_N freed the integrators at once while the logic held D at 0 until the third rise of p1, so
        two -FS words followed every reset.

@@ -40,7 +40,7 @@ corner the coefficients were set for (tt), and the signal transfer function is 1
 ## Results
 
 Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in the
-clean-clone CI run (`.ci/run`) of revision 7219de3, bench and corner as named. The first integrator
+clean-clone CI run (`.ci/run`) of revision ca97e3b, bench and corner as named. The first integrator
 (flats_int1) is drawn, and every bench that holds it (dc, overload, startup, settle, stab, ota_char,
 model) simulates its Magic extraction (capacitance only) with the other blocks as schematics. The
 offset samples (ota_offset, and those inside dc) and the headroom bench use its schematic. Rows with 5
@@ -49,24 +49,24 @@ mismatch samples give their least and greatest figure.
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
 | DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | 0.90 / 0.66 | 0.66 / 0.66 | 0.75 / 0.66 | 0.91 / 0.78 | extracted int1 | dc |
-| Model against transistors, x = -0.5 / +0.5 (% of FS) | <= 1.0 | 0.46 / 0.22 | 0.26 / 0.25 | 0.27 / 0.18 | 0.45 / 0.32 | model, extracted int1 | dc |
+| Model against transistors, x = -0.5 / +0.5 (% of FS) | <= 1.0 | 0.24 / 0.01 | 0.04 / 0.03 | 0.05 / 0.18 | 0.45 / 0.09 | model, extracted int1 | dc |
 | Analog power (mW) | <= 5, tt | 2.14 | | | | extracted int1 | dc |
-| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.24 | 9.89 | 9.95 | 9.16 | extracted int1 | settle |
+| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.25 | 9.89 | 9.95 | 9.16 | extracted int1 | settle |
 | Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 8 / 11 | 14 / 8 | 11 / 8 | 9 / 17 | extracted int1 | overload |
 | Phase margin int1, lower of both phases (deg) | >= 45 | 63.5 | 61.7 | 66.4 | 66.7 | extracted int1 | stab |
 | Phase margin int2, lower of both phases (deg) | >= 45 | 82.9 | 85.7 | 89.0 | 82.2 | extracted int1 | stab |
 | Phase margin of the CM loops, lowest (deg) | >= 45 | 89.2 | 80.4 | 85.9 | 92.4 | extracted int1 | stab |
 | Start-up, ramp and mid-run reset (cycles) | <= 16 | 6 | 5 | 6 | 7 | extracted int1 | startup |
-| Peak SNDR, 1 MHz, noise estimate (dB) | >= 62 | 66.9 to 67.4 | 66.1 to 67.5 | 66.2 to 67.2 | 64.4 to 67.4 | model | model |
-| SFDR at -6 dBFS (dBc) | >= 70 | **69.0** to 77.3 | 74.6 to 79.7 | 70.5 to 79.0 | **67.4** to 77.5 | model | model |
+| Peak SNDR, 1 MHz, noise estimate (dB) | >= 62 | 66.5 to 67.6 | 66.1 to 68.2 | 65.5 to 67.3 | 64.6 to 66.5 | model | model |
+| SFDR at -6 dBFS (dBc) | >= 70 | 71.6 to 76.4 | 72.5 to 79.4 | 75.6 to 77.3 | 70.9 to 76.9 | model | model |
 | DWA testbench failures, and unknown outputs after reset | 0 | 0, 0 | | | | logic | dwa |
 | Routing violations / setup / hold slack (ns) of the DWA flow | 0 / >= 0 / >= 0 | 0 / 0.687 / 0.095 | | | | slow and fast Liberty | flow |
 
 Overload recovery is the first cycle after the overload from which both states stay inside their
 windows for 8 consecutive cycles, judged at zero input over the 32 cycles after it. Each window is the
 integrator's largest state once a cycle over one period of a -2 dBFS tone in the same run. The model's
-agreement is the difference of the mean codes, and the model's own are exactly 1.75 and 5.25. SFDR
-misses in 3 of the 20 samples, and the stretch rows (66 dB, 76 dBc) in 2 and 13. The model's curves and
+agreement is the difference of the mean codes. SFDR meets 70 dBc in all 20 samples, and the stretch
+rows (66 dB, 76 dBc) miss in 4 and 11. The model's curves and
 block figures are in `doc/datasheet.md`.
 
 Rows of the project's own, from the block budgets and the design review, in the same run:
@@ -74,6 +74,9 @@ Rows of the project's own, from the block budgets and the design review, in the 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
 | Cycles with D unlike the DAC units (dc, overload, startup) | 0 | 0 | 0 | 0 | 0 | extracted int1 | dc, overload, startup |
+| Model's settling of the settle step against the transistors' (ns) | <= 0.5 | 0.12 | 0.02 | 0.06 | **0.79** | model, extracted int1 | settle |
+| Model's next-cycle x1 against the transistors', rms, x = -0.5 / +0.5 (mV) | <= 1.2 | 0.68 / 0.30 | 0.51 / 0.39 | 0.53 / 0.56 | 1.03 / 0.59 | model, extracted int1 | dc |
+| Peak SNDR of the model without mismatch (dB) | >= 62, tt | 67.0 | | | | model | model |
 | Selection margin to p2d, least of dc / overload / startup (ns) | >= 0 | 2.12 / 2.22 / 2.29 | 1.57 / 1.67 / 1.74 | 2.02 / 2.34 / 2.13 | 2.20 / 2.18 / 2.19 | extracted int1 | dc, overload, startup |
 | int2's loop leak 1 - a2, fitted once a cycle in dc | <= 0.054 | 0.0184 | 0.0171 | 0.0235 | 0.0215 | extracted int1 | dc |
 | int2's lowest summing node against VCMI (V) | >= -0.3 | -0.292 | -0.216 | -0.211 | -0.287 | extracted int1 | dc |
@@ -155,43 +158,38 @@ and parts that are not built yet, are listed in `signoff/pending`, which CI prin
 ## Simulation cost
 
 The whole modulator holds about 700 transistors of the kit and the DWA logic through d_cosim. Its decks
-run KLU with a 0.2 ns maximum step. A cycle costs 4.2 s of one core at tt on the schematic, the
-difference of a 10-cycle run (48.3 s of analysis) and a 40-cycle run (173.8 s) of the dc deck, made
-side by side on an otherwise idle machine; that is over the 2.3 s that the architecture budgets.
+run KLU with a 0.2 ns maximum step. Side by side on one machine, dc's own deck at tt costs about 1.2 CPU-s
+a cycle on the schematic and 1.5 s with the extracted int1, and eight such decks at once cost about 1.2
+times more each than one alone.
 
-The clean-clone run of `.ci/run` of revision 7219de3 took 68.0 minutes of wall time on 8 cores and 378
-CPU-minutes, with the rows of `signoff/flats.toml` taking 40.2 minutes and its three faults 23.0, so
-the whole CI is far over its aim (ci_time in `signoff/pending`). The table below is older. The clean-clone run of `.ci/run` of revision 99ccc1a took 37.7 minutes of wall time on 8 cores and
-264 CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests, both sign-off
-configurations and their planted faults. The CPU-minutes of each bench over its corners, from
-`tools/cost_table.py` on that run's folders (each run is one thread, so its wall time is its CPU time),
-were:
+The clean-clone run of `.ci/run` of revision ca97e3b took 34.1 minutes of wall time on 8 cores and 222
+CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests, both sign-off
+configurations and their planted faults, which took 3.8 minutes of it. On 2 cores it would need about
+111 minutes. Both are just over the aims of 30 and 110 minutes, and stand in `signoff/pending` as
+ci_time. The CPU-minutes of each bench over its runs in that CI run, from `tools/cost_table.py` on its
+folders (each run is one thread, so its wall time is its CPU time), were:
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| dc (144 cycles, and 10 offset samples) | 8 | 98.2 |
-| overload (125 cycles) | 8 | 67.1 |
-| startup (57 cycles) | 4 | 18.9 |
-| ota_char | 4 | 15.0 |
-| stab | 4 | 12.7 |
-| settle, signoff/flats.toml | 4 | 10.8 |
-| settle, signoff/flats_int1.toml | 3 | 8.1 |
-| comparator_offset | 1 | 6.1 |
-| quantizer_step | 3 | 6.1 |
-| ota_offset | 4 | 5.8 |
-| headroom, dwa, switch, dac_units | 4 | 1.5 |
-| rows in all | 47 | 250.3 |
+| dc (144 cycles, 10 offset samples, block characterisation, model) | 8 | 80.3 |
+| model (block characterisation, seven records) | 21 | 42.8 |
+| overload (133 cycles) | 8 | 39.3 |
+| startup (57 cycles) | 4 | 8.3 |
+| settle (transistors, int1's characterisation, model) | 4 | 8.0 |
+| ota_char | 4 | 6.8 |
+| stab | 4 | 4.4 |
+| comparator_offset | 1 | 4.1 |
+| ota_offset | 4 | 4.1 |
+| quantizer_step | 3 | 3.7 |
+| settle, signoff/flats_int1.toml | 3 | 3.0 |
+| flow, dwa, headroom, bootstrap_turnoff, switch, dac_units | 9 | 3.6 |
+| rows in all | 73 | 208.3 |
 
-The planted faults took 3.0 minutes of wall time, most of it `stab` at four corners on the copy with
-the 2 um mirror. That revision had no model. The model bench costs about 1.7 CPU-minutes a sample
-(about 75 s of block runs and seven records of 32768 cycles), so its rows add 20 runs, `dc` adds a
-block characterisation to each of its 8 runs, and the model fault 20 runs more. In the clean-clone CI of
-92d68da, on a machine that other runs shared for part of the time, the rows of `signoff/flats.toml`
-took 45 minutes and its three faults 25, nearly all of it the model fault's 20 runs, four at a time. The CI run of 9c470e0, before stab and ota_char had KLU, took 46.5 minutes and 281
-CPU-minutes, with stab at 27.3 and ota_char at 21.3 CPU-minutes and 10.7 minutes of faults; dc took
-85.8 CPU-minutes there, so the same runs vary by about 15% from one CI run to the next. The whole CI
-is over the 30 minutes that it aims at on 8 cores, and on 2 cores it would need about 132 minutes (264
-CPU-minutes over 2), over the 110 it aims at. This stands in `signoff/pending` as ci_time.
+The model's block characterisation costs about 110 CPU-seconds a run (integrators 57, quantizer 47,
+input switch 4 and phases 3 at tt), against 84 for the former generated decks on the same header and
+netlist, run just before. The model
+fault now reruns one nominal model run at tt instead of sndr_peak's 20, and the faults took 3.8 minutes
+against 23.0 in the CI run of 7219de3 (68.0 minutes and 378 CPU-minutes in all).
 
 ## Repository
 

@@ -66,22 +66,24 @@ p1 still shrinks to 7.1 ns at ss_cold.
 
 ## Performance
 
-Figures from the full `signoff run` of the clean-clone CI run (`.ci/run`) of revision 7219de3. Bold
+Figures from the full `signoff run` of the clean-clone CI run (`.ci/run`) of revision ca97e3b. Bold
 figures miss their limit and stand in `signoff/pending`. Where a row takes 5 mismatch samples, the
 least and the greatest of them are given.
 
 | parameter | condition | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|---|
 | DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | 0.90 / 0.66 | 0.66 / 0.66 | 0.75 / 0.66 | 0.91 / 0.78 | extracted int1 |
-| Model against transistors (% of FS) | mean code at x = -0.5 / +0.5 | <= 1.0 | 0.46 / 0.22 | 0.26 / 0.25 | 0.27 / 0.18 | 0.45 / 0.32 | model and extracted int1 |
+| Model against transistors (% of FS) | mean code at x = -0.5 / +0.5 | <= 1.0 | 0.24 / 0.01 | 0.04 / 0.03 | 0.05 / 0.18 | 0.45 / 0.09 | model and extracted int1 |
 | Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.14 | | | | extracted int1 |
-| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 10.24 | 9.89 | 9.95 | 9.16 | extracted int1 |
+| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 10.25 | 9.89 | 9.95 | 9.16 | extracted int1 |
 | Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS, 8 cycles inside (see below) | <= 20 | 8 / 11 | 14 / 8 | 11 / 8 | 9 / 17 | extracted int1 |
 | Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 6 | 5 | 6 | 7 | extracted int1 |
 | Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 63.5 / 82.9 | 61.7 / 85.7 | 66.4 / 89.0 | 66.7 / 82.2 | extracted int1 |
 | Phase margin, CM loops (deg) | lowest | >= 45 | 89.2 | 80.4 | 85.9 | 92.4 | extracted int1 |
-| Peak SNDR (dB) | 1 MHz, -20 to -1 dBFS, noise estimate, 5 samples | >= 62 (66 stretch) | 66.9 to 67.4 | 66.1 to 67.5 | 66.2 to 67.2 | 64.4 to 67.4 | model |
-| SFDR (dBc) | -6 dBFS at 331 kHz, DWA on, 5 samples | >= 70 (76 stretch) | **69.0** to 77.3 | 74.6 to 79.7 | 70.5 to 79.0 | **67.4** to 77.5 | model |
+| Peak SNDR (dB) | 1 MHz, -20 to -1 dBFS, noise estimate, 5 samples | >= 62 (66 stretch) | 66.5 to 67.6 | 66.1 to 68.2 | 65.5 to 67.3 | 64.6 to 66.5 | model |
+| SFDR (dBc) | -6 dBFS at 331 kHz, DWA on, 5 samples | >= 70 (76 stretch) | 71.6 to 76.4 | 72.5 to 79.4 | 75.6 to 77.3 | 70.9 to 76.9 | model |
+| Model's settling against the transistors' (ns) | settle step, model from its own block runs | <= 0.5 | 0.12 | 0.02 | 0.06 | **0.79** | model and extracted int1 |
+| Model's next-cycle x1 against the transistors', rms (mV) | dc, x = -0.5 / +0.5, 128 cycles | <= 1.2 | 0.68 / 0.30 | 0.51 / 0.39 | 0.53 / 0.56 | 1.03 / 0.59 | model and extracted int1 |
 | Selection margin to p2d (ns) | least over dc, overload and startup | >= 0 | 2.12 | 1.57 | 2.02 | 2.18 | extracted int1 |
 | 1 - a, int1 / int2 | leak, ota_char | <= 0.054 | 0.013 / 0.019 | 0.011 / 0.018 | 0.015 / 0.023 | 0.015 / 0.022 | extracted int1 |
 | int2's loop leak 1 - a2 | dc, fitted once a cycle | <= 0.054 | 0.018 | 0.017 | 0.023 | 0.022 | extracted int1 |
@@ -95,23 +97,25 @@ least and the greatest of them are given.
 Overload recovery is the first cycle after the overload from which both states stay inside their
 windows (their largest state over one period of a -2 dBFS tone) for 8 consecutive cycles, judged at
 zero input over the 32 cycles after the overload. The model agreement is the difference of the two
-mean codes. The model holds no charge injection and no
-systematic offset, so its mean codes are exactly 1.75 and 5.25, and the figure is the transistor run's
-own error without mismatch. SFDR misses in 3 of the 20 samples, through the comparators' random offsets
-(see the model section). The settling curve is drawn by `tools/plot_curves.py --settle-run` from the
+mean codes. The cycle-by-cycle comparison replays each cycle of the dc run in the model, from the
+transistors' sampled x1 and x2, the input and D, and compares the model's states at the next cycle with
+the transistors'. SFDR meets its limit in all 20 samples, with 70.9 dBc in the worst (ff_hot sample 1),
+and the comparators' random offsets still set it (see the model section). The settling curve is drawn by `tools/plot_curves.py --settle-run` from the
 tt settle run of the CI of 92d68da, where it took 10.26 ns.
 
 ![First integrator settling at tt, extracted](plots/settle_tt.png)
 
 ## Model
 
-The model (`model/`, SystemVerilog run by Verilator) solves each integrating phase for the charge that
-the DAC or input step puts on Cs and Cps, moved through the switch resistance into an OTA of finite A0,
-GBW and slew rate, with Cpi on the virtual ground, over the p2d window for int1 and the p2 window for
-int2. The leak and gain of each integrator follow from that solution. The tracking phase lags the input
-by R(vin) C of the bootstrapped switch. The summer, the seven thresholds of the sample, the 14 DAC units
-of the sample and the DWA logic itself (`rtl/flats_dwa.sv`) close the loop, and the .noise estimate of
-the first integrator is added as seeded samples.
+The model (`model/`, SystemVerilog run by Verilator) follows each integrator through both phases. In
+the integrating phase the charge that the DAC or input step puts on Cs and Cps moves through the switch
+resistance into an OTA with A0, two poles, a zero and a slew limit, with Cpi on the virtual ground, over
+the p2d window for int1 and the p2 window for int2. In p1 the output carries the next stage's sampling
+capacitors, which join it empty, and int2 and the summer take x1 and x2 at the fall of p1e. The clock
+edges come from the phases bench and the reference from the DAC plates, both at the same corner. The
+tracking phase lags the input by R(vin) C of the bootstrapped switch. The summer, the seven thresholds
+of the sample, the 14 DAC units of the sample and the DWA logic itself (`rtl/flats_dwa.sv`) close the
+loop, and the .noise estimate of the first integrator is added as seeded samples.
 
 A mismatch sample of the model is not one die. Each block is simulated in its own deck under the
 sample's seed, and ngspice draws mismatch in the order in which a deck holds its devices, so the
@@ -119,19 +123,20 @@ thresholds, the DAC units and the OTAs of one sample are independent draws of th
 than the parts of one circuit.
 
 Block figures of mismatch sample 1 at each corner, as the `model` bench printed them in the CI run of
-revision 92d68da:
+revision ca97e3b. The OTA figures are those of the integrating phase; a negative zero lies in the
+right half-plane.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| OTA1 A0 | 94.4 | 104.8 | 77.2 | 78.4 |
-| OTA1 GBW into its load (MHz) | 293 | 330 | 231 | 259 |
-| OTA1 slope (V/us) | 170 | 180 | 141 | 143 |
-| Cpi1 / Cps1 (fF) | 669 / 81.5 | 686 / 82.9 | 649 / 82.9 | 660 / 81.1 |
-| OTA2 A0 | 53.3 | 57.7 | 44.7 | 45.9 |
-| OTA2 GBW into its load (MHz) | 650 | 878 | 549 | 588 |
-| OTA2 slope (V/us) | 405 | 252 | 326 | 316 |
-| input noise in band (uV rms, estimate) | 67.0 | 54.4 | 75.2 | 85.8 |
-| peak SNDR (dB) / SFDR at -6 dBFS (dBc) | 66.0 / 75.2 | 66.7 / 74.5 | 66.0 / 73.5 | 65.4 / 72.3 |
+| OTA1 A0 / pole1 (MHz) / pole2 (MHz) / zero (MHz) | 94.1 / 5.04 / 232 / -974 | 104.0 / 5.00 / 254 / -968 | 77.0 / 4.48 / 200 / -827 | 78.6 / 5.27 / 214 / -849 |
+| OTA1 unity crossing into its load (MHz) | 303 | 338 | 234 | 271 |
+| OTA1 slope (V/us) | 172 | 181 | 143 | 144 |
+| Cpi1 / Cps1 (fF) | 669 / 73.0 | 687 / 74.4 | 649 / 74.4 | 660 / 72.6 |
+| OTA2 A0 / pole1 (MHz) / pole2 (MHz) / zero (MHz) | 53.6 / 9.62 / 1191 / -5421 | 57.8 / 9.01 / 1459 / -3970 | 45.0 / 8.40 / 1148 / -3634 | 46.1 / 10.60 / 1055 / -4854 |
+| OTA2 slope (V/us) | 403 | 288 | 290 | 390 |
+| reference at the DAC plates (V) | 0.5972 | 0.5977 | 0.5973 | 0.5969 |
+| input noise in band (uV rms, estimate) | 65.4 | 53.2 | 73.6 | 83.3 |
+| peak SNDR (dB) / SFDR at -6 dBFS (dBc) | 66.9 / 71.6 | 67.2 / 72.5 | 67.2 / 75.9 | 66.0 / 70.9 |
 
 The slope is the largest rate of x1 and x2 in the characterisation's steps, which settle linearly, so
 it is a lower bound of the slew rate and the model's slewing is pessimistic. The noise estimate exceeds

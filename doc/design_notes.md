@@ -530,6 +530,11 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   None meets 0.5 ns at every corner, so the row stands in `signoff/pending`. The transistors settle
   more slowly than any of these at ss_cold, where the switches' thresholds are highest, which points to
   a large-signal part of Rs that the model's operating-point Rs does not hold.
+- With the model through both phases, SFDR meets 70 dBc in all 20 samples (70.85 dBc at worst, ff_hot
+  sample 1, clean-clone CI of ca97e3b), where the former model gave 67.4 dBc at worst. Carrying the
+  states and the p1 phase removes an error of the former model that grew with the step, so its
+  harmonics, and the comparators' offsets still set what margin is left. The sfdr row has left
+  `signoff/pending`.
 - The model's next-cycle x1 differed from the
   transistors' by 0.68 mV rms at tt (x = -0.5) and 0.59 mV at ff_hot (x = 0.5), and x2 by 0.05 mV or
   less (`signoff sim signoff/flats.toml dc`). With OTA1's gain-bandwidth cut by four on the recorded

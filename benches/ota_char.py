@@ -29,12 +29,14 @@ INTEGRATORS = {
 
 
 def transient(folder):
-    """The three steps; the slew rate of x1, then node voltages on the 0.25 ns grid of tstep (steps of at most 20 ps)."""
+    """The three steps; the slew rate of x1, then node voltages on the 0.25 ns grid of tstep (steps of at most 40 ps)."""
     control = f"""
 .control
 set num_threads=1
 set filetype=ascii
-tran 0.25n {T_HOLD + 0.3e-9:.4g} 178n 20p
+* 40 ps steps read every figure as 10 ps steps do at tt and ff_hot, to 0.05%. At ff_hot 20 ps steps read
+* int1's Cps 0.9 fF above both, and 60 ps steps read it 0.9 fF low at tt.
+tran 0.25n {T_HOLD + 0.3e-9:.4g} 178n 40p
 let vd = v(x1p) - v(x1n)
 let slope = deriv(vd)
 meas tran fall_rate min slope from=203n to=215n

@@ -674,6 +674,13 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 
 ## Simulation speed
 
+- settle and stab now cap their transients at 30 ps and ota_char at 40 ps, side by side at tt:
+  settle 97.7 to 75.7 CPU-seconds (10.2415 to 10.2527 ns, and 10.2335 and 10.2312 ns at 10 and 5 ps),
+  stab 112.5 to 79.9 (every phase margin within 0.04 deg, and within 0.02 deg at ss_cold), ota_char
+  112.3 to 78.2 (at ff_hot, int1's Cps reads 81.09 fF at 10, 30 and 40 ps and 81.99 fF at 20 ps, so
+  1 - a1 moves from 0.014923 to 0.01489). Caps of 50 ps and 0.1 ns moved the settling time by
+  0.045 ns, over its 0.02 ns resolution.
+
 - With XSPICE devices in the deck, ngspice cuts the transient tolerance trtol from 7 to 1, and the
   whole modulator took about 7.8 s a cycle. `xtrtol=7` restores the usual value and halved the cost.
 - A print step of 0.1 ns also caps the time step at 0.1 ns. The whole-modulator decks use 1 ns.

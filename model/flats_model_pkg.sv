@@ -499,7 +499,7 @@ package flats_model_pkg;
     real cs;
     cs = 0.0;
     for (int k = 0; k < UNITS; k++)
-      cs += (p.dac_p[k] + p.dac_n[k]) / 2.0;
+      cs += unit_c(p, k);
     p.int1.cs = cs;
     l.int1 = stage_of(p.int1, p.phases, p.phases.p2d_rise);
     if (p.int2.ci > 0.0)

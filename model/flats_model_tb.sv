@@ -27,6 +27,10 @@ module flats_model_tb;
     return path;
   endfunction
 
+  function automatic logic [UNITS-1:0] first_units(int count);
+    return UNITS'((8'd1 << count) - 8'd1);
+  endfunction
+
   // REPLAY
   // Each line of the trace holds one cycle of a transistor run: x1 and x2 at its start, the input
   // and its D. From the states of one line, the model predicts those of the next.
@@ -35,7 +39,7 @@ module flats_model_tb;
     loop_t   loop;
     cycle_t  first, second;
     state_t  state1, state2;
-    real     x1_start, x2_start, level, sample, plates, units;
+    real     x1_start, x2_start, level, sample, plates;
     int      code, previous, trace, file, count, cycles;
     string   line;
 
@@ -49,10 +53,8 @@ module flats_model_tb;
       $fatal(1, "flats_model_tb: can't write %s", out_path);
     $fdisplay(file, "# cycle x1_next x2_next");
 
-    // equal units: the DAC then depends on D alone
-    units = 0.0;
-    for (int k = 0; k < UNITS; k++)
-      units += unit_c(params, k);
+    // the trace holds D, not the units, so every unit counts at the mean (within 0.4% of each other
+    // extracted)
     previous = -1;
     cycles = 0;
     while ($fgets(line, trace) > 0) begin
@@ -65,7 +67,7 @@ module flats_model_tb;
       sample = tracked(params, level, 0.0, plates);
       state1 = resting(params.int1.hold, x1_start);
       state2 = resting(params.int2.hold, x2_start);
-      first = cycle(loop.int1, state1, units * sample - units / UNITS * params.vref * (2.0 * code - UNITS));
+      first = cycle(loop.int1, state1, loop.int1.p.cs * (sample - params.vref * (2.0 * code - UNITS) / UNITS));
       second = cycle(loop.int2, state2, params.int2.cs * x1_start);
       $fdisplay(file, "%0d %.9g %.9g", cycles, first.taken.vo, second.taken.vo);
       previous = code;
@@ -86,22 +88,19 @@ module flats_model_tb;
     loop_t    loop;
     cycle_t   first;
     state_t   x, target;
-    real      units, q, time_s;
+    real      q, time_s;
     int       file;
 
     params = read_params(params_path(), 1'b0);
     loop = loop_of(params);
-    units = 0.0;
-    for (int k = 0; k < UNITS; k++)
-      units += unit_c(params, k);
-    first = cycle(loop.int1, resting(params.int1.hold, 0.0), units * (0.3 - params.vref));
+    first = cycle(loop.int1, resting(params.int1.hold, 0.0), dac_charge(params, 0.3, first_units(UNITS)));
     x = first.next;
 
     file = $fopen(out_path, "w");
     if (file == 0)
       $fatal(1, "flats_model_tb: can't write %s", out_path);
     $fdisplay(file, "# time_s x1");
-    q = -units * params.vref + charge_of(loop.int1.run, x, 0.0);
+    q = -dac_charge(params, 0.0, first_units(0)) + charge_of(loop.int1.run, x, 0.0);
     target = settled(loop.int1.run, q);
     time_s = 0.0;
     $fdisplay(file, "%.6e %.9g", time_s, x.vo);

@@ -9,7 +9,7 @@ import model  # noqa: E402
 import modulator  # noqa: E402
 
 BAND = 0.002                    # settle.sp's band, of the step
-END_MARGIN = 0.1e-9             # settle.sp reads the final value this long before p2 falls
+SETTLED_AT = 50e-9              # settle.sp reads the settled value this long after p2d rises
 FULL_SCALE = 0.6
 
 
@@ -41,12 +41,14 @@ def read_table(path, columns):
 # SETTLING
 
 def settling_time(times, values):
-    """settle.sp's rule: from the first point, the last time that the output lies outside 0.2% of the
-    step about its value END_MARGIN before the end, up to that reading and interpolated between points."""
+    """settle.sp's rule: from the first point (the rise of p2d), the last exit from a band of 0.2% of
+    the step about the value SETTLED_AT after it, interpolated between points."""
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
     if len(times) < 3 or len(times) != len(values) or not np.all(np.diff(times) > 0):
         raise CompareError("a settling trace needs three or more points that run forward in time")
-    end = times[-1] - END_MARGIN
+    end = times[0] + SETTLED_AT
+    if times[-1] < end * (1 - 1e-9):
+        raise CompareError(f"the trace ends {(times[-1] - times[0]) * 1e9:.4g} ns after its start, before the settled value")
     final = float(np.interp(end, times, values))
     band = BAND * abs(final - values[0])
     if not band > 0:
@@ -62,8 +64,8 @@ def settling_time(times, values):
 def settling_difference_ns(transistors, model_ns):
     """How far the model's settling time lies from the transistors', either way."""
     for value in (transistors, model_ns):
-        if not 0 < value < 25:
-            raise CompareError(f"a settling time of {value:.4g} ns lies outside the cycle")
+        if not 0 < value < SETTLED_AT * 1e9:
+            raise CompareError(f"a settling time of {value:.4g} ns lies outside the held phase")
     return abs(model_ns - transistors)
 
 

@@ -29,7 +29,17 @@ ibias vdda ibias 20u
 
 * CLOCK AND RESET
 * clk rises at every 25 ns, so p1 falls about 0.7 ns later; the reset ends in the p1 before step a
-vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+* clk stays high 60 ns longer in step b's cycle, so p2 holds and x1 reaches its settled value
+vclk clk_s 0 pwl(
++ 0n 0 0.1n {vdd} 12.5n {vdd} 12.6n 0
++ 25n 0 25.1n {vdd} 37.5n {vdd} 37.6n 0
++ 50n 0 50.1n {vdd} 62.5n {vdd} 62.6n 0
++ 75n 0 75.1n {vdd} 87.5n {vdd} 87.6n 0
++ 100n 0 100.1n {vdd} 112.5n {vdd} 112.6n 0
++ 125n 0 125.1n {vdd} 137.5n {vdd} 137.6n 0
++ 150n 0 150.1n {vdd} 162.5n {vdd} 162.6n 0
++ 175n 0 175.1n {vdd} 187.5n {vdd} 187.6n 0
++ 200n 0 200.1n {vdd} 272.5n {vdd} 272.6n 0)
 rclk clk_s clk 50
 vrstn rstn_s 0 pwl(0 0 162n 0 162.1n {vdd})
 rrstn rstn_s rst_n 50
@@ -71,11 +81,10 @@ xq ysp ysn vrefp vrefn strb t0 t1 t2 t3 t4 t5 t6 vdda vssa flats_quantizer
 save v(x1p) v(x1n) v(p2d) v(p2) v(x2p) v(x2n) v(vdda)
 * the settling time reads 0.01 ns longer with 30 ps steps than with 20 ps at tt, and 0.04 ns longer
 * with 0.1 ns steps, so the step stays capped at 30 ps
-tran 20p 220n 0 30p
+tran 20p 262n 0 30p
 let half = v(vdda)[0]/2
 meas tran tp2d when v(p2d)=$&half rise=1 from=196n
-meas tran tp2f when v(p2)=$&half fall=1 from=196n
-let tfin = tp2f - 0.1n
+let tfin = tp2d + 50n
 let vd = v(x1p) - v(x1n)
 meas tran vstart find vd at=$&tp2d
 meas tran vfin find vd at=$&tfin

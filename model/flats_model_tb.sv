@@ -6,6 +6,7 @@ module flats_model_tb;
   import flats_model_pkg::*;
 
   localparam real TAU = 6.28318530717959;
+  localparam real SETTLE_WINDOW = 50.0e-9;  // the settle bench holds p2 and reads x1 this long after p2d
 
   logic       p1 = 1'b1;
   logic       p2 = 1'b0;
@@ -82,7 +83,7 @@ module flats_model_tb;
   // SETTLING STEP
   // The settle bench's step: from reset, one cycle with +0.3 V in and every unit high takes x1 to
   // about -0.3 V, and the next, with 0 V in and every unit low, back up by 0.6 V. The second
-  // integrating phase is written from p2d's rise.
+  // integrating phase is held as in the bench and written from p2d's rise for SETTLE_WINDOW.
   task automatic settle_step(string out_path);
     params_t  params;
     loop_t    loop;
@@ -104,7 +105,7 @@ module flats_model_tb;
     target = settled(loop.int1.run, q);
     time_s = 0.0;
     $fdisplay(file, "%.6e %.9g", time_s, x.vo);
-    for (int k = 0; k < loop.int1.run.steps; k++) begin
+    for (int k = 0; k < int'($ceil(SETTLE_WINDOW / loop.int1.run.h)); k++) begin
       x = step(loop.int1.run, x, q, target);
       time_s += loop.int1.run.h;
       $fdisplay(file, "%.6e %.9g", time_s, x.vo);

@@ -10,14 +10,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_compare  # noqa: E402
 
 
-def exponential(tau, window=11.5e-9, points=2301):
+def exponential(tau, window=50e-9, points=10001):
     times = np.linspace(0, window, points)
     return times, -0.3 + 0.6 * (1 - np.exp(-times / tau))
 
 
-def hand_settling(tau, window=11.5e-9):
-    """0.2% of the step read against the value 0.1 ns before the end, for a single exponential."""
-    final = -0.3 + 0.6 * (1 - math.exp(-(window - 0.1e-9) / tau))
+def hand_settling(tau):
+    """0.2% of the step read against the value 50 ns after the start, for a single exponential."""
+    final = -0.3 + 0.6 * (1 - math.exp(-50e-9 / tau))
     band = 0.002 * (final + 0.3)
     # -0.3 + 0.6 (1 - e^(-t/tau)) = final - band
     return -tau * math.log(1 - (final - band + 0.3) / 0.6)
@@ -28,6 +28,27 @@ def hand_settling(tau, window=11.5e-9):
 def test_settling_of_an_exponential(tau):
     times, values = exponential(tau)
     assert model_compare.settling_time(times, values) == pytest.approx(hand_settling(tau), abs=2e-12)
+
+
+def test_late_undershoot_counts():
+    """A ring that starts 2 ns late and undershoots by 0.29% about 11 ns after the start: the last exit
+    from the band follows that undershoot, and the trace stays inside the band after it."""
+    times = np.linspace(0, 50e-9, 20001)
+    zeta, wn = 0.68, 0.953e9
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    late = np.clip(times - 2e-9, 0, None)
+    ring = np.exp(-zeta * wn * late) * (np.cos(wd * late) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * late))
+    values = 0.6 * (1 - ring)
+    settled = model_compare.settling_time(times, values)
+    assert 11.5e-9 < settled < 12.5e-9
+    after = values[times > settled]
+    assert np.all(np.abs(after - values[-1]) <= 0.002 * 0.6 + 1e-12)
+
+
+def test_trace_that_ends_before_the_settled_value_fails():
+    times, values = exponential(1.0e-9, window=11.5e-9, points=2301)
+    with pytest.raises(model_compare.CompareError):
+        model_compare.settling_time(times, values)
 
 
 @pytest.mark.parametrize("times, values", [
@@ -45,6 +66,8 @@ def test_difference_either_way():
     assert model_compare.settling_difference_ns(10.7, 10.2) == pytest.approx(0.5)
     with pytest.raises(model_compare.CompareError):
         model_compare.settling_difference_ns(-1.0, 10.0)
+    with pytest.raises(model_compare.CompareError):
+        model_compare.settling_difference_ns(10.0, 60.0)
 
 
 # CYCLE BY CYCLE

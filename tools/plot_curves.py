@@ -58,7 +58,7 @@ def settle(outdir, corner, run=None):
     """From a settle run folder (such as CI's build/signoff/flats/spec/settle/CORNER), or a new run."""
     folder = Path(run) if run else simulate("settle", corner)
     time, (x1, p2d) = columns(folder / "settle_wave", 2)
-    window = (time > 195e-9) & (time < 216e-9)
+    window = (time > 195e-9) & (time < 230e-9)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time[window] * 1e9, x1[window], linewidth=1, label="x1 (differential)")
     axis.plot(time[window] * 1e9, 0.3 * p2d[window] / p2d.max() - 0.45, linewidth=1, label="p2d (scaled)")

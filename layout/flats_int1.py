@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 # DEVICE SIZES (w and l in um, nf fingers)
-OTA = dict(wi=480, li=0.18, nfi=48, wt=160, lt=0.5, nft=16, wd=60, wm=90, lnd=1, nfd=3, nfm=5, wp=48, lp=0.5, nfp=6)
+OTA = dict(wi=480, li=0.18, nfi=48, wt=160, lt=0.5, nft=16, wd=42, wm=63, lnd=0.7, nfd=3, nfm=5, wp=48, lp=0.5, nfp=6)
 TOP_VCMI = (4, 0.15)
 TOP_SUM = (6, 0.15)
 TOP_DUMMY = (3, 0.15)

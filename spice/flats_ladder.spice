@@ -1,5 +1,5 @@
 .subckt flats_ladder vrefp vrefn strb ref_m3 ref_m2 ref_m1 tap_0 ref_p1 ref_p2 ref_p3 nbias vdda vssa
-+ cu=280f c1=2.1044 c2=1.0723
++ cu=280f c1=2.1098 c2=1.0753
 
 * STRING
 * 14 equal units, so tap j sits j/14 of the reference span from the middle whatever the sheet

@@ -1,5 +1,5 @@
 .subckt flats_ota_core inp inn outp outn vcmfb vbp vdda vssa dp dn
-+ wi=480 li=0.18 nfi=48 wt=160 lt=0.5 nft=16 wd=60 wm=90 lnd=1 nfd=3 nfm=5 wp=48 lp=0.5 nfp=6
++ wi=480 li=0.18 nfi=48 wt=160 lt=0.5 nft=16 wd=42 wm=63 lnd=0.7 nfd=3 nfm=5 wp=48 lp=0.5 nfp=6
 
 * TAIL
 xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w={wt} l={lt} nf={nft}
@@ -18,8 +18,9 @@ xinn dn inn tail tail sky130_fd_pr__pfet_01v8 w={wi} l={li} nf={nfi}
 + pd={2*floor((nfi+1)/2)*(wi/nfi+0.29)} ps={2*floor((nfi+2)/2)*(wi/nfi+0.29)}
 
 * DIODE LOADS
-* 60/1 and 90/1 (int1): four times the area of 30/0.5 at the same W/L, which quarters the mirrors'
-* share of the offset variance without moving dp
+* 42/0.7 and 63/0.7 (int1): twice the area of 30/0.5 at the same W/L, which halves the mirrors'
+* share of the offset variance without moving dp. At 1 um the mirror pole sat near 224 MHz (tt) and
+* int1's step rang past 11 ns at 125 C; at 0.7 um it sits near 335 MHz.
 xdp dp dp vssa vssa sky130_fd_pr__nfet_01v8 w={wd} l={lnd} nf={nfd}
 + ad={floor((nfd+1)/2)*wd/nfd*0.29} as={floor((nfd+2)/2)*wd/nfd*0.29}
 + pd={2*floor((nfd+1)/2)*(wd/nfd+0.29)} ps={2*floor((nfd+2)/2)*(wd/nfd+0.29)}

@@ -1,5 +1,5 @@
 .subckt flats_summer inp inn x1p x1n x2p x2n ysp ysn g_inp g_inn g_x1p g_x1n g_x2p g_x2n vcm p2d p2db vdda vssa
-+ a1=0.98731 a2=0.98094 b1=0.93529 b2=0.95941 cu=280f
++ a1=0.98654 a2=0.98112 b1=0.93265 b2=0.95983 cu=280f
 
 * COEFFICIENTS
 * c1 and c2 place both NTF zeros at the integrator leaks, a1 and a2

@@ -319,8 +319,8 @@ def test_short_thresholds_are_refused():
 # SUMMER RATIOS
 def test_summer_ratios_come_from_the_netlist_defaults():
     c1, c2 = blocks.summer_ratios((ROOT / "spice" / "flats_summer.spice").read_text())
-    assert c1 == pytest.approx((0.98731 + 0.98094) / 0.93529)
-    assert c2 == pytest.approx(0.98094 ** 2 / (0.93529 * 0.95941))
+    assert c1 == pytest.approx((0.98654 + 0.98112) / 0.93265)
+    assert c2 == pytest.approx(0.98112 ** 2 / (0.93265 * 0.95983))
 
 
 SUMMER = ".subckt flats_summer a b\n+ a1=0.9 a2=0.8 b1=0.5 b2=0.25 cu=280f\n.param c1 = {C1}\n.param c2 = {C2}\n.ends flats_summer\n"

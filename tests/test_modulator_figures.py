@@ -9,7 +9,7 @@ import modulator_figures as figures  # noqa: E402
 
 # LOOP OF THE PROJECT
 # leaks and gains of the summer's defaults, states clipped where the OTAs' outputs saturate
-A1, A2, B1, B2 = 0.98731, 0.98094, 0.93529, 0.95941
+A1, A2, B1, B2 = 0.98654, 0.98112, 0.93265, 0.95983
 C1 = (A1 + A2) / B1
 C2 = A2 * A2 / (B1 * B2)
 CLIP = 2.5

@@ -1,21 +1,25 @@
 # Design notes
 
-Failures met while designing, each with its cause and the fix. All figures are schematic runs of the
-named bench at the named corner.
+Failures met while designing, each with its cause and the fix. All figures are runs of the named bench
+at the named corner, on the schematic unless the extracted first integrator is named.
 
 ## Feedforward coefficients
 
 The summer's ratio comes from `tools/leak.py` on the tt figures of the `ota_char` bench, kept in
-`doc/leak_figures.toml`. The bench now reads the drawn first integrator from its extraction. That run
-gave A0 = 39.2 dB (OTA1) and 34.5 dB (OTA2), Ci1 = 358.2 fF, Cpi1 = 666.6 fF, Cps1 = 82.2 fF,
-Cpi2 = 29.0 fF and Cps2 = 8.4 fF. The tool gave:
+`doc/leak_figures.toml`. The bench reads the drawn first integrator from its extraction. With the
+0.7 um mirrors of OTA1 it gave A0 = 38.59 dB (OTA1) and 34.6 dB (OTA2), Ci1 = 358.2 fF, Cpi1 = 664.2 fF,
+Cps1 = 79.28 fF, Cpi2 = 28.7 fF and Cps2 = 8.429 fF (`signoff sim signoff/flats.toml ota_char` on a
+scratch copy with the new mirrors). The tool gave:
 
 | figure | value |
 |---|---|
-| a1, b1 | 0.98731, 0.93529 |
-| a2, b2 | 0.98094, 0.95941 |
-| c1 | 2.1044 |
-| c2 | 1.0723 |
+| a1, b1 | 0.98654, 0.93265 |
+| a2, b2 | 0.98112, 0.95983 |
+| c1 | 2.1098 |
+| c2 | 1.0753 |
+
+`benches/quantizer_step.sp` was written again for these ratios with gs = 0.13667. With the former
+1 um mirrors the ratios were c1 = 2.1044 and c2 = 1.0723.
 
 The schematic of the larger OTA1 had given c1 = 2.0386 and c2 = 1.0395, which the summer kept until
 the extraction existed. `benches/quantizer_step.sp` was written again for these ratios with
@@ -39,6 +43,20 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   diode node sits at 0.66 V and settling takes 3.0 ns (`settle`, ff_hot).
 - The input pair of OTA1 was first sized for offset at W = 160 um, with Cpi1 = 187 fF and a feedback
   factor near 0.39 in the integrating phase.
+- The settle bench took its settled value 0.1 ns before p2 fell, 10.7 ns after p2d at ss_hot, where
+  x1 was itself still 0.2% short of it, so a step that rang past the end of p2 read as settled
+  (9.95 ns). The bench now holds clk high 60 ns longer in the step's cycle and reads x1 50 ns after
+  p2d. With the 60/1 and 90/1 mirrors of OTA1 it then gave 11.97 ns at ss_hot and 11.75, 11.62 and
+  11.97 ns at 125 C for tt at 1.62 V, tt at 1.98 V and ss at 1.98 V (`signoff sim` of the extracted
+  settle bench). The step overshot by about 5%, and its first undershoot, -0.26% of the step, peaked
+  11 ns after p2d. The model's fit put OTA1's mirror pole near 224 MHz at tt, close to the loop.
+- The mirrors are now 42/0.7 and 63/0.7, the same W/L at half the area, and the layout is redrawn
+  from the same script. The mirror pole sits near 335 MHz at tt, int1's phase margin is 68.9 to
+  73.1 deg over the four corners (61.7 to 66.7 before, `stab`), and the step settles in 7.0 to 8.5 ns
+  at tt, ss_cold, ff_hot and the three crossings, and in 8.18 ns at ss_hot. A 15 ps step cap reads
+  8.4829 ns at ss_cold against 8.4836 ns at 30 ps. The cost is the mirrors' share of the offset
+  (`ota_offset` worst 0.595% of FS at ff_hot, 0.478% before) and 0.7 dB of OTA1's gain, which the
+  coefficients take up.
 - The CMFB switches at the outputs and the output reset switch are LVT transmission gates at mid-rail.
   At ss_cold neither device conducts from about 0.7 to 0.85 V, and at 0.9 V only the PMOS does, 0.19 to
   0.22 V over its threshold. The `headroom` bench gives -0.252 V against the signal-node rule (output
@@ -303,8 +321,9 @@ Neither is in the circuit, and `sfdr` stays listed.
   `ota_char` figure. Both runs were on copies of 9c3b726 that differ only in the cell. The rest of the
   dip comes at p1's fall and p2's rise from elsewhere in the circuit and recovers within 1 ns. It was
   not traced, and it leaves the summing node row with a thin margin at ff_hot.
-- For about 0.2 ns after p1 falls, xpoff2 has koff at VSSA on its gate and the top plate (up to
-  vin + 1.4 V) on its source. The former cell put the same stress on xpoff1.
+- After p1 falls, xpoff1, xpoff2, xkp and xnon see more than VDD between two of their terminals,
+  up to about vin + VDD between gate and source on xpoff1. This is not yet weighed against the kit's
+  oxide rules and stands in `signoff/pending`.
 - The extra devices change the order of the mismatch draws in every deck that instantiates the
   bootstrap ahead of the OTA. `ota_offset` at ff_hot reads 0.478% of FS, where the same bench with the
   former cell read 0.874%. The samples are other dies, not a better OTA.

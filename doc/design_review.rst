@@ -280,3 +280,16 @@ Review of the model, the logic and the drawn integrator
      - The model fault is aimed at ``sndr_typ``, one nominal run at tt. The characterisation decks run
        on one thread each. The costs are tabled from one CI run.
      - the README's cost table and ``ci_time`` in ``signoff/pending``.
+   * - R32
+     - The settle bench read x1's final value 0.1 ns before p2 fell, so int1's ringing step read
+       9.95 ns at ss_hot, where it leaves the 0.2% band only at 11.97 ns.
+     - costs the settling row
+     - p2 is held 60 ns in the step's cycle and x1 read 50 ns after p2d. OTA1's mirrors are 0.7 um.
+     - rows ``settling`` and ``settling_int1``, with the 125 C crossings in ``signoff/flats_int1.toml``.
+   * - R33
+     - Five fixed samples met 70 dBc of SFDR, but over 20 seeds of comparator thresholds and DAC
+       units three ff_hot seeds give 68.1 to 68.8 dBc.
+     - the sfdr row passes or fails by the seeds drawn
+     - Three attempts (larger summer, tails, pairs) cut the threshold scatter by at most a fifth. None is
+       taken.
+     - row ``sfdr_spread``, in ``signoff/pending`` with ``sfdr``.

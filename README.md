@@ -51,7 +51,7 @@ mismatch samples give their least and greatest figure.
 | DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | 0.90 / 0.66 | 0.66 / 0.66 | 0.75 / 0.66 | 0.91 / 0.78 | extracted int1 | dc |
 | Model against transistors, x = -0.5 / +0.5 (% of FS) | <= 1.0 | 0.24 / 0.01 | 0.04 / 0.03 | 0.05 / 0.18 | 0.45 / 0.09 | model, extracted int1 | dc |
 | Analog power (mW) | <= 5, tt | 2.14 | | | | extracted int1 | dc |
-| Settling of int1, 0.6 V step to 0.2% (ns) | <= 11 | 10.25 | 9.89 | 9.95 | 9.16 | extracted int1 | settle |
+| Settling of int1: 0.6 V step, to within 0.2% of its settled value, from the rise of p2d (ns) | <= 11 | 10.25 | 9.89 | 9.95 | 9.16 | extracted int1 | settle |
 | Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 8 / 11 | 14 / 8 | 11 / 8 | 9 / 17 | extracted int1 | overload |
 | Phase margin int1, lower of both phases (deg) | >= 45 | 63.5 | 61.7 | 66.4 | 66.7 | extracted int1 | stab |
 | Phase margin int2, lower of both phases (deg) | >= 45 | 82.9 | 85.7 | 89.0 | 82.2 | extracted int1 | stab |

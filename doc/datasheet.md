@@ -75,7 +75,7 @@ least and the greatest of them are given.
 | DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | 0.90 / 0.66 | 0.66 / 0.66 | 0.75 / 0.66 | 0.91 / 0.78 | extracted int1 |
 | Model against transistors (% of FS) | mean code at x = -0.5 / +0.5 | <= 1.0 | 0.24 / 0.01 | 0.04 / 0.03 | 0.05 / 0.18 | 0.45 / 0.09 | model and extracted int1 |
 | Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.14 | | | | extracted int1 |
-| int1 settling to 0.2% (ns) | 0.6 V step, int2 and summer attached | <= 11 | 10.25 | 9.89 | 9.95 | 9.16 | extracted int1 |
+| int1 settling (ns) | 0.6 V step, to within 0.2% of its settled value, from the rise of p2d, int2 and summer attached | <= 11 | 10.25 | 9.89 | 9.95 | 9.16 | extracted int1 |
 | Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS, 8 cycles inside (see below) | <= 20 | 8 / 11 | 14 / 8 | 11 / 8 | 9 / 17 | extracted int1 |
 | Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 6 | 5 | 6 | 7 | extracted int1 |
 | Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 63.5 / 82.9 | 61.7 / 85.7 | 66.4 / 89.0 | 66.7 / 82.2 | extracted int1 |

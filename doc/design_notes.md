@@ -209,6 +209,51 @@ times the load on x1, x2 and the input, which moves the problem to the drawn OTA
 Neither is in the circuit, and `sfdr` stays listed.
 
 
+### Threshold errors over 20 seeds (sfdr_spread)
+
+Five samples of `sfdr` met 70 dBc, but they are five draws. `sfdr_spread` searches each seed's seven
+thresholds through the summer and takes its own 14 DAC units, keeps the other blocks nominal, and runs
+the model at -6 dBFS for seeds 1 to 20 at ss_hot and ff_hot. With today's comparators it gives
+68.12 dBc at ff_hot (seed 15), and 3 of the 20 ff_hot seeds lie below 70 dBc (68.80, 68.68, 68.12).
+ss_hot holds 70.24 dBc at worst (`signoff sim signoff/flats.toml sfdr_spread` on 74a1fca).
+
+- About their common shift, which moves every threshold alike and makes no spur, the thresholds
+  scatter by 0.075 LSB rms at ss_hot and 0.088 LSB at ff_hot. In ff_hot seed 1 (68.80 dBc) comparator 4
+  alone sits 0.16 LSB high, and with its threshold set nominal the record gives 76.6 dBc. All seven
+  errors scaled by 0.85 give 69.2 dBc and by 0.7 73.7 dBc, so the scatter must fall by about a third.
+- `comparator_offset` at tt puts the outer comparators at 3.2 to 3.4 mV of sigma and the inner ones at
+  1.4 to 1.7 mV (LSB 23.6 mV). The outer pairs sit 70 mV off balance at their thresholds, where the
+  pairs' gain is lower and the errors behind them likely weigh more. Four group areas, each made four times larger on a scratch copy,
+  gave 0.0873 LSB (tails), 0.0957 (latch pairs) and 0.1028 (loads) against 0.0987. Larger input pairs or
+  latch inputs moved the thresholds themselves, so their sigma is not comparable.
+
+Three attempts at the cause, on scratch copies of 7cdc647, none of which is in the circuit:
+
+| attempt | change | comparator_offset, tt (LSB) | scatter ss_hot / ff_hot (LSB) | least SFDR ss_hot / ff_hot (dBc) | quantizer_step, ss_cold |
+|---|---|---|---|---|---|
+| today's circuit | | 0.0987 | 0.075 / 0.088 | 70.24 / 68.12 | 0 wrong |
+| 1 | summer and ladder at cu = 560 fF (gs 0.137 to 0.174), tails 16/8 | 0.0784 | 0.066 / 0.072 | 69.74 / 68.59 | 2 wrong |
+| 2 | tails 16/8 alone | 0.0873 | 0.071 / 0.082, 12 and 11 seeds | 71.03 / 68.61, 12 and 11 seeds | not run |
+| 3 | attempt 1 with input and reference pairs 17/2.83 (twice the area), so gs stays near 0.14 | not run | 0.069 / 0.088, 4 seeds | 69.67 / 67.51, 4 seeds | 6 wrong |
+
+- Attempt 1 doubled the summer's switches and gave its resets their own buffer of p2db (8, 16, 8 and
+  24 um), because the reset left 1.4% of the last y on the summing node at first. The scatter fell by
+  0.88 and 0.82, not by the 0.79 that gs alone would give, since the outer pairs now sit 90 mV off
+  balance. At ss_cold the inner thresholds sit at +-0.95 LSB, as today, but 0.05 LSB is now 1.5 mV of
+  the bench's 2 mV. Wider divider switches or 2 pF of tap decoupling gave 4 wrong decisions there.
+- Attempt 2 keeps every device, so its seeds are the same draws as today's. It moves the worst seed
+  (ff_hot seed 1) from 68.80 to 68.61 dBc. The runs were stopped once a seed had missed.
+- Attempt 3 was stopped after four seeds, since one had missed and quantizer_step failed.
+- Every attempt changes the draws or scales them, so only the spread of the 20 seeds compares. None
+  takes the scatter down by a third. What is left is offset storage with a loop of its own (see
+  "Comparator offset storage" above), or the pairs and the summer scaled together by about four,
+  which quadruples the load on x1, x2 and the input. `sfdr_spread` stands in `signoff/pending`.
+- The locked `sfdr` row now misses too: ff_hot sample 1 gives 69.64 dBc with the 0.7 um mirrors of
+  OTA1, where the clean-clone CI of ca97e3b read 70.85 dBc. It is the same draw as seed 1 above
+  (comparator 4 at +0.17 LSB). With its block figures, int1's in turn replaced by the nominal ff_hot
+  figures of the former and of the present circuit, noise seeds 1 to 5 give 67.4 to 70.5 dBc and
+  68.1 to 68.9 dBc, so the former pass rested on its noise seed. The row stands in `signoff/pending` with `sfdr_spread`.
+
 ## Whole modulator
 
 - `dc` missed at ss_cold, x = +0.5, with 1.87% of FS in the first circuit. The cause was the

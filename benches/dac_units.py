@@ -29,11 +29,11 @@ def unit_size(netlist):
     return float(width), float(length)
 
 
-def deck(header, size):
+def deck(header, size, samples=SAMPLES):
     """Every unit of every sample in one start; each instance draws its own mismatch."""
     lines = ["* dac_units: unit capacitances of the seeded samples", f'.include "{header}"']
     names = []
-    for sample in range(SAMPLES):
+    for sample in range(samples):
         for side in SIDES:
             for unit in range(UNITS):
                 name = f"s{sample}{side}{unit}"

@@ -23,26 +23,15 @@ UNITS = 7
 LSB = 2 / 7                     # threshold spacing in FS, the unit of thr_k
 
 
-def unit_deck(header, size):
-    lines = ["* sfdr_spread: the 14 DAC units of one sample", f'.include "{header}"']
-    names = [f"{side}{unit}" for side in SIDES for unit in range(UNITS)]
-    for name in names:
-        lines.append(f"v{name} top_{name} 0 dc 0 ac 1")
-        lines.append(f"x{name} top_{name} 0 sky130_fd_pr__cap_mim_m3_1 w={size[0]:g} l={size[1]:g}")
-    lines += [".control", "set num_threads=1", f"ac lin 1 {dac_units.FREQUENCY:g} {dac_units.FREQUENCY:g}"]
-    lines += [f"let c_{name} = -imag(i(v{name}))/(2*pi*{dac_units.FREQUENCY:g})" for name in names]
-    lines += [f'echo "c_{name} = $&c_{name}"' for name in names]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", names
-
-
 def unit_capacitances(folder, header_text, size, seed):
-    """The MIM of each DAC unit of a sample, by side and unit, or of the nominal kit without a seed."""
+    """The MIM of each DAC unit of a sample, keyed by side and unit (p0 to n6), or of the nominal kit
+    without a seed."""
     name = "nominal" if seed is None else f"seed{seed}"
     header = folder / f"units_header_{name}.spice"
     header.write_text(comparator_offset.sample_header(header_text, seed))
-    deck, names = unit_deck(header, size)
-    return dac_units.parse(bench.run(deck, f"units_{name}", folder), names)
+    deck, names = dac_units.deck(header, size, samples=1)
+    found = dac_units.parse(bench.run(deck, f"units_{name}", folder), names)
+    return {name[2:]: value for name, value in found.items()}
 
 
 def sample_params(nominal, thresholds, units, nominal_unit):

@@ -288,7 +288,7 @@ Review of the model, the logic and the drawn integrator
      - rows ``settling`` and ``settling_int1``, with the 125 C crossings in ``signoff/flats_int1.toml``.
    * - R33
      - Five fixed samples met 70 dBc of SFDR, but over 20 seeds of comparator thresholds and DAC
-       units three ff_hot seeds give 68.1 to 68.8 dBc.
+       units four ff_hot seeds give 67.4 to 69.9 dBc.
      - the sfdr row passes or fails by the seeds drawn
      - Three attempts (larger summer, tails, pairs) cut the threshold scatter by at most a fifth. None is
        taken.

@@ -183,8 +183,9 @@ set int2_out = int2_hold_out.dat
 .include gains.sp
 
 * NOISE IN THE TRACKING PHASE
-* KLU breaks .noise
-option sparse
+* KLU breaks .noise. Small pivots are accepted, because at the default thresholds the sparse solver
+* found the pinned circuit singular in one mismatch sample and ngspice hung in a transient operating point.
+option sparse pivtol=1e-20 pivrel=1e-5
 noise v(trk) vnoise dec 5 1meg 1t 1
 write noise_track.raw
 
@@ -296,7 +297,7 @@ set int2_out = int2_integrate_out.dat
 .include gains.sp
 
 * NOISE IN THE INTEGRATING PHASE
-option sparse
+option sparse pivtol=1e-20 pivrel=1e-5
 noise v(qint) vnoise dec 5 1meg 1t 1
 write noise_integrate.raw
 .endc

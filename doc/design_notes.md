@@ -57,6 +57,19 @@ The first cut used a1 = a2 = 0.95 and b1 = b2 = 1 (c1 = 1.90, c2 = 0.9025) until
   8.4829 ns at ss_cold against 8.4836 ns at 30 ps. The cost is the mirrors' share of the offset
   (`ota_offset` worst 0.595% of FS at ff_hot, 0.478% before) and 0.7 dB of OTA1's gain, which the
   coefficients take up.
+- With these mirrors `overload` at ss_hot, xov = -1.25, takes 21 cycles against 20 (clean-clone CI of
+  0e7179c), where the 1 um mirrors took 11. Scratch runs of both at that point follow the same states
+  after the overload within 3 mV in every cycle. Only the x1 window differs, 0.121 V against 0.162 V,
+  because the 1 um run made one near-threshold decision in its -2 dBFS tone (x1 of -0.152 and
+  +0.162 V in two of its 41 cycles) that the 0.7 um run does not. With the same window both count the
+  same, 21 cycles at 0.121 V and 11 at 0.162 V, because the idle pattern at zero input reaches 0.13 V.
+  So the row turns on one decision of the tone, and it stands in `signoff/pending`.
+- 0.85 um mirrors (51/0.85, 76.5/0.85) gave a window of 0.138 V and 8 to 13 cycles at every corner,
+  and settling in 7.45 to 9.0 ns, but the model's block runs at ff_hot then fell back to a transient
+  operating point at the start of their transient, in the settle bench's nominal run and in four of
+  the five samples of `model`.
+  0.8 um stopped in `overload` at ss_hot with ngspice's "too many analog/event-driven solution
+  alternations". Neither was taken.
 - The CMFB switches at the outputs and the output reset switch are LVT transmission gates at mid-rail.
   At ss_cold neither device conducts from about 0.7 to 0.85 V, and at 0.9 V only the PMOS does, 0.19 to
   0.22 V over its threshold. The `headroom` bench gives -0.252 V against the signal-node rule (output
@@ -214,12 +227,13 @@ Neither is in the circuit, and `sfdr` stays listed.
 Five samples of `sfdr` met 70 dBc, but they are five draws. `sfdr_spread` searches each seed's seven
 thresholds through the summer and takes its own 14 DAC units, keeps the other blocks nominal, and runs
 the model at -6 dBFS for seeds 1 to 20 at ss_hot and ff_hot. With today's comparators it gives
-68.12 dBc at ff_hot (seed 15), and 3 of the 20 ff_hot seeds lie below 70 dBc (68.80, 68.68, 68.12).
-ss_hot holds 70.24 dBc at worst (`signoff sim signoff/flats.toml sfdr_spread` on 74a1fca).
+67.42 dBc at ff_hot (seed 13), and 4 of the 20 ff_hot seeds lie below 70 dBc (68.94, 67.42, 67.47 and
+69.86). ss_hot holds 70.07 dBc at worst (clean-clone CI of 0e7179c).
 
 - About their common shift, which moves every threshold alike and makes no spur, the thresholds
-  scatter by 0.075 LSB rms at ss_hot and 0.088 LSB at ff_hot. In ff_hot seed 1 (68.80 dBc) comparator 4
-  alone sits 0.16 LSB high, and with its threshold set nominal the record gives 76.6 dBc. All seven
+  scatter by 0.075 LSB rms at ss_hot and 0.088 LSB at ff_hot. In ff_hot seed 1 (68.80 dBc on 74a1fca,
+  with the coefficients of the 1 um mirrors) comparator 4 alone sits 0.16 LSB high, and with its
+  threshold set nominal the record gives 76.6 dBc. All seven
   errors scaled by 0.85 give 69.2 dBc and by 0.7 73.7 dBc, so the scatter must fall by about a third.
 - `comparator_offset` at tt puts the outer comparators at 3.2 to 3.4 mV of sigma and the inner ones at
   1.4 to 1.7 mV (LSB 23.6 mV). The outer pairs sit 70 mV off balance at their thresholds, where the
@@ -227,11 +241,11 @@ ss_hot holds 70.24 dBc at worst (`signoff sim signoff/flats.toml sfdr_spread` on
   gave 0.0873 LSB (tails), 0.0957 (latch pairs) and 0.1028 (loads) against 0.0987. Larger input pairs or
   latch inputs moved the thresholds themselves, so their sigma is not comparable.
 
-Three attempts at the cause, on scratch copies of 7cdc647, none of which is in the circuit:
+Three attempts at the cause, on scratch copies of today's circuit, none of which is in it:
 
 | attempt | change | comparator_offset, tt (LSB) | scatter ss_hot / ff_hot (LSB) | least SFDR ss_hot / ff_hot (dBc) | quantizer_step, ss_cold |
 |---|---|---|---|---|---|
-| today's circuit | | 0.0987 | 0.075 / 0.088 | 70.24 / 68.12 | 0 wrong |
+| today's circuit | | 0.0987 | 0.075 / 0.088 | 70.07 / 67.42 | 0 wrong |
 | 1 | summer and ladder at cu = 560 fF (gs 0.137 to 0.174), tails 16/8 | 0.0784 | 0.066 / 0.072 | 69.74 / 68.59 | 2 wrong |
 | 2 | tails 16/8 alone | 0.0873 | 0.071 / 0.082, 12 and 11 seeds | 71.03 / 68.61, 12 and 11 seeds | not run |
 | 3 | attempt 1 with input and reference pairs 17/2.83 (twice the area), so gs stays near 0.14 | not run | 0.069 / 0.088, 4 seeds | 69.67 / 67.51, 4 seeds | 6 wrong |
@@ -241,8 +255,8 @@ Three attempts at the cause, on scratch copies of 7cdc647, none of which is in t
   0.88 and 0.82, not by the 0.79 that gs alone would give, since the outer pairs now sit 90 mV off
   balance. At ss_cold the inner thresholds sit at +-0.95 LSB, as today, but 0.05 LSB is now 1.5 mV of
   the bench's 2 mV. Wider divider switches or 2 pF of tap decoupling gave 4 wrong decisions there.
-- Attempt 2 keeps every device, so its seeds are the same draws as today's. It moves the worst seed
-  (ff_hot seed 1) from 68.80 to 68.61 dBc. The runs were stopped once a seed had missed.
+- Attempt 2 keeps every device, so its seeds are the same draws as today's. It moves ff_hot seed 1
+  from 68.94 to 68.61 dBc. The runs were stopped once a seed had missed.
 - Attempt 3 was stopped after four seeds, since one had missed and quantizer_step failed.
 - Every attempt changes the draws or scales them, so only the spread of the 20 seeds compares. None
   takes the scatter down by a third. What is left is offset storage with a loop of its own (see
@@ -577,32 +591,39 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 - The model's reference is VREFP - VREFN at the DAC units' plates about 8 ns into p2d of the
   characterisation's transient (0.5972 V at tt), so it holds the pins' resistance and the ladder's
   current.
-- The model's settling of the settle bench's step misses the 0.5 ns of model_settling at ff_hot:
-  9.96 ns against the transistors' 9.16 ns (`signoff sim signoff/flats.toml settle --corner ff_hot`).
-  The slew parameter, the lower of the largest rising and falling rates of the characterisation's two
-  steps, is 140 V/us there, from the second step, which is half the size of the first and settles
-  linearly. The first reaches 241 V/us and the settle step itself 249 V/us. Three attempts, on the
-  block figures of the settle runs at tt, ss_cold and ff_hot:
+- model_settling misses its 0.5 ns. Three attempts on the slew parameter were made while the bench
+  read its final value 0.1 ns before p2 fell, with 1 um mirrors in OTA1. The slew parameter, the lower
+  of the largest rising and falling rates of the characterisation's two steps, was 140 V/us at ff_hot,
+  from the second step, which is half the size of the first and settles linearly, where the settle
+  step itself reached 249 V/us. On the block figures of the settle runs at tt, ss_cold and ff_hot:
   - attempt 1, the lower rate as the slew parameter (kept): 0.12, 0.02 and 0.79 ns from the
     transistors;
   - attempt 2, the faster rate, still a lower bound since the symmetrical OTA's differential output
-    slews alike both ways: 0.37, 0.91 and 0.40 ns (the linear model settles in 8.98 ns at ss_cold,
-    where the transistors take 9.89 ns while reaching 334 V/us);
+    slews alike both ways: 0.37, 0.91 and 0.40 ns;
   - attempt 3, the faster rate as the limit of a soft, tanh-shaped output rate, as a differential pair
     gives, in a Python copy of the solver stepped by RK4 at 0.5 ps that matches the model's hard limit
     within 3 ps: 0.28, 0.54 and 0.34 ns.
-  None meets 0.5 ns at every corner, so the row stands in `signoff/pending`. The transistors settle
-  more slowly than any of these at ss_cold, where the switches' thresholds are highest, which points to
-  a large-signal part of Rs that the model's operating-point Rs does not hold.
-- With the model through both phases, SFDR meets 70 dBc in all 20 samples (70.85 dBc at worst, ff_hot
-  sample 1, clean-clone CI of ca97e3b), where the former model gave 67.4 dBc at worst. Carrying the
-  states and the p1 phase removes an error of the former model that grew with the step, so its
-  harmonics, and the comparators' offsets still set what margin is left. The sfdr row has left
-  `signoff/pending`.
+- With the settled value read 50 ns after p2d, the 1 um mirrors gave 0.26, 0.08, 2.01 and 1.43 ns at
+  tt, ss_cold, ss_hot and ff_hot, the model missing the transistors' late undershoot. With the 0.7 um
+  mirrors the step barely rings, and the figures are 0.26, 1.72, 0.50 and 0.48 ns (`signoff sim
+  signoff/flats.toml settle` on scratch copies of each). At ss_cold the transistors' step undershoots
+  by 0.49% 7 ns after p2d and then closes on its settled value with a tail of about 1.2 ns, which
+  points to a large-signal part of Rs that the model's operating-point Rs does not hold. The row
+  stands in `signoff/pending`.
+- The worst of the 20 samples of sfdr was 70.85 dBc (ff_hot sample 1, clean-clone CI of ca97e3b) when
+  the model first ran through both phases, where the former model gave 67.4 dBc. Carrying the states
+  and the p1 phase removed an error of the former model that grew with the step. The comparators'
+  offsets still set the margin (section "Threshold errors over 20 seeds").
 - The model's next-cycle x1 differed from the
   transistors' by 0.68 mV rms at tt (x = -0.5) and 0.59 mV at ff_hot (x = 0.5), and x2 by 0.05 mV or
   less (`signoff sim signoff/flats.toml dc`). With OTA1's gain-bandwidth cut by four on the recorded
   tt trace, x1 differs by 14.9 mV rms (tests/test_model_compare.py).
+- In the clean-clone CI of 0e7179c the model bench at tt sample 1 never finished, and signoff stopped
+  it after 30 minutes. The characterisation's noise analysis switches from KLU to the sparse solver,
+  which at its default pivot thresholds found the pinned circuit singular. Gmin and source stepping
+  failed, and ngspice hung in a transient operating point. With pivtol = 1e-20 and pivrel = 1e-5 the
+  same deck finishes in 77 s, and on the nominal tt netlist the noise estimate moves by 1e-7 and the
+  integrating-phase gains by 3e-7, relative (scratch runs of the deck with signoff's start-up file).
 - Verilator's `$sscanf` returns -1, not 3, when a line ends before a fourth conversion, so the
   parameter reader counts three conversions and then checks separately that no fourth word follows.
 - At tt without mismatch the block runs give A0 = 92.6, a GBW of 278 MHz and 161 V/us for OTA1 and
@@ -652,15 +673,18 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
 ## Planted faults of the model and of the settling
 
 - A 2 um mirror in OTA1 (the `ota_mirror_length` fault) no longer moves stability_int1 below 45 deg on
-  the extracted integrator, but it slows its settling to 11.38 ns at tt and 12.36 ns at ss_cold
-  (`signoff sim signoff/flats.toml settle` on a patched copy), so the fault now names the settling row.
+  the extracted integrator, but it slows its settling, so the fault names the settling row. With the
+  mirrors at 1 um it gave 11.38 ns at tt and 12.36 ns at ss_cold (`signoff sim signoff/flats.toml
+  settle` on a patched copy). Typed for today's 0.7 um, and read 50 ns after p2d, it gives 16.36 ns at
+  tt (`signoff sim signoff/flats_int1.toml settle` on a patched copy).
 - The first candidate for a fault that the model must catch was OTA1's tail reference drawn 160 um
   wide instead of 16. OTA1 then has A0 = 13.5, 36 MHz and 21 V/us at tt, yet the model still gives
   63.9 dB of peak SNDR and 69.8 dBc of SFDR, because the leak is absorbed and the steps that int1
   must take are small. The planted fault is the second integrator sampling on six units a side
   instead of three, so b2 is about 2 against coefficients set for 1: peak SNDR 55.5 dB at tt.
-- The model's own settling of the settle bench's step moves with the 2 um mirror as the transistors'
-  does: 11.18 ns against 11.40 ns at tt on the patched copy, from 10.13 and 10.25 ns.
+- With the 1 um mirrors and the former reading, the model's own settling of the settle bench's step
+  moved with the 2 um mirror as the transistors' did: 11.18 ns against 11.40 ns at tt on the patched
+  copy, from 10.13 and 10.25 ns.
 - The fault of int2's sampling units reran sndr_peak's 20 runs. It is now aimed at sndr_typ, the model's
   peak SNDR at tt without mismatch, one run: 50.85 dB on the patched copy against 67.01 dB
   (`signoff sim signoff/flats.toml model --corner tt --samples 0`).

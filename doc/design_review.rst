@@ -293,3 +293,9 @@ Review of the model, the logic and the drawn integrator
      - Three attempts (larger summer, tails, pairs) cut the threshold scatter by at most a fifth. None is
        taken.
      - row ``sfdr_spread``, in ``signoff/pending`` with ``sfdr``.
+   * - R34
+     - The results tables gave revision ca97e3b's figures after OTA1's mirrors changed, and called SFDR
+       met.
+     - misleads the reader of the results
+     - Every figure of both tables comes from one clean-clone CI run; misses are bold and marked failing.
+     - README, "Results"; datasheet, "Performance".

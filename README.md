@@ -6,8 +6,8 @@ channels of an automotive motor-inverter controller. It samples at 40 MS/s with 
 62 dB peak SNDR from -40 to 125 C on 1.62 to 1.98 V.
 
 Each integrator uses a single-stage, uncascoded, PMOS-input symmetrical OTA sized for speed alone. Its
-low DC gain (39.3 dB for OTA1 and 34.6 dB for OTA2 at tt in `ota_char` on the extracted first integrator,
-clean-clone CI run of 99ccc1a, against a floor of 26 dB) is absorbed into the
+low DC gain (38.6 dB for OTA1 and 34.6 dB for OTA2 at tt in `ota_char` on the extracted first integrator,
+clean-clone CI run of 1078647, against a floor of 26 dB) is absorbed into the
 feedforward coefficients, which are computed by `tools/leak.py` from the simulated leak a = ((A0+1)Ci + Cpi)/D and gain b = A0 Cs/D of each integrator, with
 D = (A0+1)Ci + Cs + Cps + Cpi.
 
@@ -40,65 +40,65 @@ corner the coefficients were set for (tt), and the signal transfer function is 1
 ## Results
 
 Figures from the full `signoff run` of `signoff/flats.toml` and `signoff/flats_int1.toml` in the
-clean-clone CI run (`.ci/run`) of revision ca97e3b, bench and corner as named. The first integrator
+clean-clone CI run (`.ci/run`) of revision 1078647, bench and corner as named. The first integrator
 (flats_int1) is drawn, and every bench that holds it (dc, overload, startup, settle, stab, ota_char,
 model) simulates its Magic extraction (capacitance only) with the other blocks as schematics. The
 offset samples (ota_offset, and those inside dc) and the headroom bench use its schematic. Rows with 5
-mismatch samples give their least and greatest figure.
+mismatch samples give their least and greatest figure. Bold figures miss their limit, are marked
+failing and stand in `signoff/pending`, with the attempts made.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
-| DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | 0.90 / 0.66 | 0.66 / 0.66 | 0.75 / 0.66 | 0.91 / 0.78 | extracted int1 | dc |
-| Model against transistors, x = -0.5 / +0.5 (% of FS) | <= 1.0 | 0.24 / 0.01 | 0.04 / 0.03 | 0.05 / 0.18 | 0.45 / 0.09 | model, extracted int1 | dc |
-| Analog power (mW) | <= 5, tt | 2.14 | | | | extracted int1 | dc |
-| Settling of int1: 0.6 V step, to within 0.2% of its settled value, from the rise of p2d (ns) | <= 11 | 10.25 | 9.89 | 9.95 | 9.16 | extracted int1 | settle |
-| Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 8 / 11 | 14 / 8 | 11 / 8 | 9 / 17 | extracted int1 | overload |
-| Phase margin int1, lower of both phases (deg) | >= 45 | 63.5 | 61.7 | 66.4 | 66.7 | extracted int1 | stab |
-| Phase margin int2, lower of both phases (deg) | >= 45 | 82.9 | 85.7 | 89.0 | 82.2 | extracted int1 | stab |
-| Phase margin of the CM loops, lowest (deg) | >= 45 | 89.2 | 80.4 | 85.9 | 92.4 | extracted int1 | stab |
+| DC transfer, x = -0.5 / +0.5, worst OTA1 offset added (% of FS) | <= 1.5 | 1.18 / 1.05 | 0.94 / 0.86 | 1.05 / 0.96 | 1.34 / 1.24 | extracted int1 | dc |
+| Model against transistors, x = -0.5 / +0.5 (% of FS) | <= 1.0 | 0.13 / 0.01 | 0.26 / 0.04 | 0.27 / 0.05 | 0.23 / 0.35 | model, extracted int1 | dc |
+| Analog power (mW) | <= 5, tt | 2.13 | | | | extracted int1 | dc |
+| Settling of int1: 0.6 V step, to within 0.2% of its settled value, from the rise of p2d (ns) | <= 11 | 7.00 | 8.48 | 8.18 | 7.90 | extracted int1 | settle |
+| Overload recovery, x = -1.25 / +1.25 (cycles) | <= 20 | 9 / 11 | 17 / 10 | **21, failing** / 11 | 9 / 9 | extracted int1 | overload |
+| Phase margin int1, lower of both phases (deg) | >= 45 | 70.3 | 68.9 | 73.1 | 72.8 | extracted int1 | stab |
+| Phase margin int2, lower of both phases (deg) | >= 45 | 83.0 | 85.9 | 89.2 | 82.3 | extracted int1 | stab |
+| Phase margin of the CM loops, lowest (deg) | >= 45 | 87.9 | 79.2 | 84.6 | 91.6 | extracted int1 | stab |
 | Start-up, ramp and mid-run reset (cycles) | <= 16 | 6 | 5 | 6 | 7 | extracted int1 | startup |
-| Peak SNDR, 1 MHz, noise estimate (dB) | >= 62 | 66.5 to 67.6 | 66.1 to 68.2 | 65.5 to 67.3 | 64.6 to 66.5 | model | model |
-| SFDR at -6 dBFS (dBc) | >= 70 | 71.6 to 76.4 | 72.5 to 79.4 | 75.6 to 77.3 | 70.9 to 76.9 | model | model |
+| Peak SNDR, 1 MHz, noise estimate (dB) | >= 62 | 66.5 to 67.8 | 66.7 to 68.8 | 66.2 to 67.4 | 65.3 to 67.0 | model | model |
+| SFDR at -6 dBFS (dBc) | >= 70 | 70.1 to 78.8 | 73.3 to 78.6 | 71.6 to 77.3 | **69.6, failing** to 77.5 | model | model |
 | DWA testbench failures, and unknown outputs after reset | 0 | 0, 0 | | | | logic | dwa |
 | Routing violations / setup / hold slack (ns) of the DWA flow | 0 / >= 0 / >= 0 | 0 / 0.687 / 0.095 | | | | slow and fast Liberty | flow |
 
 Overload recovery is the first cycle after the overload from which both states stay inside their
 windows for 8 consecutive cycles, judged at zero input over the 32 cycles after it. Each window is the
 integrator's largest state once a cycle over one period of a -2 dBFS tone in the same run. The model's
-agreement is the difference of the mean codes. SFDR meets 70 dBc in all 20 samples, and the stretch
-rows (66 dB, 76 dBc) miss in 4 and 11. The model's curves and
-block figures are in `doc/datasheet.md`.
+agreement is the difference of the mean codes. SFDR misses 70 dBc: 69.64 dBc at ff_hot sample 1, and
+67.42 dBc at worst over 20 seeds of comparator thresholds and DAC units (sfdr_spread below). Both rows
+stand in `signoff/pending`. The stretch rows (66 dB, 76 dBc) miss in 1 and 10 of the 20 samples. The
+model's curves and block figures are in `doc/datasheet.md`.
 
 Rows of the project's own, from the block budgets and the design review, in the same run:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|
 | Cycles with D unlike the DAC units (dc, overload, startup) | 0 | 0 | 0 | 0 | 0 | extracted int1 | dc, overload, startup |
-| Model's settling of the settle step against the transistors' (ns) | <= 0.5 | 0.12 | 0.02 | 0.06 | **0.79** | model, extracted int1 | settle |
-| Model's next-cycle x1 against the transistors', rms, x = -0.5 / +0.5 (mV) | <= 1.2 | 0.68 / 0.30 | 0.51 / 0.39 | 0.53 / 0.56 | 1.03 / 0.59 | model, extracted int1 | dc |
-| Peak SNDR of the model without mismatch (dB) | >= 62, tt | 67.0 | | | | model | model |
-| Selection margin to p2d, least of dc / overload / startup (ns) | >= 0 | 2.12 / 2.22 / 2.29 | 1.57 / 1.67 / 1.74 | 2.02 / 2.34 / 2.13 | 2.20 / 2.18 / 2.19 | extracted int1 | dc, overload, startup |
-| int2's loop leak 1 - a2, fitted once a cycle in dc | <= 0.054 | 0.0184 | 0.0171 | 0.0235 | 0.0215 | extracted int1 | dc |
-| int2's lowest summing node against VCMI (V) | >= -0.3 | -0.292 | -0.216 | -0.211 | -0.287 | extracted int1 | dc |
+| Model's settling of the settle step against the transistors' (ns) | <= 0.5 | 0.26 | **1.72, failing** | 0.49 | 0.48 | model, extracted int1 | settle |
+| Model's next-cycle x1 against the transistors', rms, x = -0.5 / +0.5 (mV) | <= 1.2 | 0.67 / 0.35 | 0.67 / 0.79 | 0.61 / 0.56 | 1.11 / 0.58 | model, extracted int1 | dc |
+| Peak SNDR of the model without mismatch (dB) | >= 62, tt | 67.4 | | | | model | model |
+| Least SFDR over seeds 1 to 20 of comparator thresholds and DAC units (dBc) | >= 70 | | | 70.07 | **67.42, failing** | model | sfdr_spread |
+| Selection margin to p2d, least of dc / overload / startup (ns) | >= 0 | 2.08 / 2.19 / 2.16 | 1.41 / 1.65 / 1.46 | 2.15 / 2.25 / 2.11 | 2.02 / 2.16 / 2.26 | extracted int1 | dc, overload, startup |
+| int2's loop leak 1 - a2, fitted once a cycle in dc | <= 0.054 | 0.0188 | 0.0184 | 0.0237 | 0.0219 | extracted int1 | dc |
+| int2's lowest summing node against VCMI (V) | >= -0.3 | -0.275 | -0.213 | -0.207 | -0.280 | extracted int1 | dc |
 | Bootstrap turn-off charge, worst of 0.45, 0.9, 1.35 V (fC) | <= 30 | 19.2 | 13.1 | 17.2 | 25.0 | schematic | bootstrap_turnoff |
-| 1 - a of int1 | <= 0.054 | 0.0125 | 0.0112 | 0.0150 | 0.0149 | extracted int1 | ota_char |
-| 1 - a of int2 | <= 0.054 | 0.0188 | 0.0178 | 0.0229 | 0.0220 | extracted int1 | ota_char |
-| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.242 | 0.219 | 0.213 | 0.279 | extracted int1 | ota_char |
-| OTA1 offset, worst of 10 seeds, input-referred (% of FS) | <= 1.0 | 0.464 | 0.397 | 0.449 | 0.478 | schematic | ota_offset |
+| 1 - a of int1 | <= 0.054 | 0.0135 | 0.0119 | 0.0161 | 0.0163 | extracted int1 | ota_char |
+| 1 - a of int2 | <= 0.054 | 0.0189 | 0.0178 | 0.0230 | 0.0220 | extracted int1 | ota_char |
+| (Cps2 + Cpi2) / Ci2 | <= 0.3 | 0.248 | 0.219 | 0.218 | 0.278 | extracted int1 | ota_char |
+| OTA1 offset, worst of 10 seeds, input-referred (% of FS) | <= 1.0 | 0.572 | 0.482 | 0.550 | 0.595 | schematic | ota_offset |
 | Bootstrapped switch resistance, 0.45 to 1.35 V (kohm) | <= 2, ss_cold | | 0.435 | | | schematic | switch |
-| Switch headroom over the rule, signal / fixed nodes (V) | >= 0, ss_cold | | **-0.252** / 0.073 | | | schematic | headroom |
+| Switch headroom over the rule, signal / fixed nodes (V) | >= 0, ss_cold | | **-0.252, failing** / 0.073 | | | schematic | headroom |
 | Quantizer decisions at thresholds +-2 mV, wrong | 0 | 0 | 0 | | 0 | schematic | quantizer_step |
-| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | 0.0986 | | | | schematic | comparator_offset |
+| Comparator offset sigma (LSB at the summing node) | <= 0.1, tt | 0.0987 | | | | schematic | comparator_offset |
 | DAC unit sigma, 10 samples of 7 units a side (%) | <= 0.1, tt | 0.0994 | | | | kit model | dac_units |
 
 The selection margin is the least over the cycles of the rise of p2d less the last edge of any DAC
-selection. At ss_cold it was -1.30 ns with the former latch, whose regular devices regenerated slowly at
-1.62 V and -40 C when y lay near a threshold; the latch's cross-coupled pairs are now LVT. int2's
-summing node keeps only 8 to 13 mV of its 0.3 V at tt and ff_hot.
+selection. int2's summing node keeps only 20 to 25 mV of its 0.3 V at tt and ff_hot.
 
-Bold figures miss their limit and are listed in `signoff/pending`, with the attempts made. The drawn
-first integrator is 196.8 by 198.8 um, passes KLayout's and Magic's DRC and matches its schematic in
-LVS (`signoff/flats_int1.toml`). Its picture is in `doc/plots/flats_int1_layout.png`.
+The drawn first integrator is 196.8 by 192.8 um, passes KLayout's and Magic's DRC and matches its
+schematic in LVS (`signoff/flats_int1.toml`). Its picture is in `doc/plots/flats_int1_layout.png`.
 
 ![flats_int1 layout](doc/plots/flats_int1_layout.png)
 
@@ -162,34 +162,35 @@ run KLU with a 0.2 ns maximum step. Side by side on one machine, dc's own deck a
 a cycle on the schematic and 1.5 s with the extracted int1, and eight such decks at once cost about 1.2
 times more each than one alone.
 
-The clean-clone run of `.ci/run` of revision ca97e3b took 34.1 minutes of wall time on 8 cores and 222
-CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests, both sign-off
-configurations and their planted faults, which took 3.8 minutes of it. On 2 cores it would need about
-111 minutes. Both are just over the aims of 30 and 110 minutes, and stand in `signoff/pending` as
-ci_time. The CPU-minutes of each bench over its runs in that CI run, from `tools/cost_table.py` on its
-folders (each run is one thread, so its wall time is its CPU time), were:
+The clean-clone run of `.ci/run` of revision 1078647 took 89.7 minutes of wall time on 8 cores and 467
+CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests (1.3 minutes), both
+sign-off configurations and their planted faults (9.6 minutes). On 2 cores it would need about 234
+minutes. Both are over the aims of 30 and 110 minutes, and stand in `signoff/pending` as ci_time. The
+CPU-minutes of each bench over its runs in that CI run, from `tools/cost_table.py` on its folders (each
+run is one thread, so its wall time is its CPU time), were:
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| dc (144 cycles, 10 offset samples, block characterisation, model) | 8 | 80.3 |
-| model (block characterisation, seven records) | 21 | 42.8 |
-| overload (133 cycles) | 8 | 39.3 |
-| startup (57 cycles) | 4 | 8.3 |
-| settle (transistors, int1's characterisation, model) | 4 | 8.0 |
-| ota_char | 4 | 6.8 |
-| stab | 4 | 4.4 |
-| comparator_offset | 1 | 4.1 |
-| ota_offset | 4 | 4.1 |
-| quantizer_step | 3 | 3.7 |
-| settle, signoff/flats_int1.toml | 3 | 3.0 |
-| flow, dwa, headroom, bootstrap_turnoff, switch, dac_units | 9 | 3.6 |
-| rows in all | 73 | 208.3 |
+| dc (144 cycles, 10 offset samples, block characterisation, model) | 8 | 144.2 |
+| overload (133 cycles) | 8 | 86.5 |
+| model (block characterisation, seven records) | 21 | 66.2 |
+| sfdr_spread (nominal characterisation, 20 seeds of quantizer and DAC units, model) | 2 | 56.5 |
+| startup (57 cycles) | 4 | 18.7 |
+| settle (transistors, int1's characterisation, model) | 4 | 17.0 |
+| settle, signoff/flats_int1.toml | 6 | 16.6 |
+| stab | 4 | 8.9 |
+| ota_char | 4 | 6.3 |
+| comparator_offset | 1 | 5.2 |
+| quantizer_step | 3 | 4.9 |
+| ota_offset | 4 | 4.6 |
+| flow, dwa, headroom, bootstrap_turnoff, switch, dac_units | 9 | 4.2 |
+| rows in all | 78 | 439.9 |
 
-The model's block characterisation costs about 110 CPU-seconds a run (integrators 57, quantizer 47,
-input switch 4 and phases 3 at tt), against 84 for the former generated decks on the same header and
-netlist, run just before. The model
-fault now reruns one nominal model run at tt instead of sndr_peak's 20, and the faults took 3.8 minutes
-against 23.0 in the CI run of 7219de3 (68.0 minutes and 378 CPU-minutes in all).
+The clean-clone run of ca97e3b, on the former circuit, gave 80.3 CPU-minutes for dc and 39.3 for
+overload with the same cycles; the machine's speed moves with its host's load, and the two runs were not
+made side by side, so these tables do not tell how much of that difference is the circuit's. The model's block characterisation costs
+about 110 CPU-seconds a run (integrators 57, quantizer 47, input switch 4 and phases 3 at tt, measured
+on ca97e3b).
 
 ## Repository
 

@@ -66,42 +66,45 @@ p1 still shrinks to 7.1 ns at ss_cold.
 
 ## Performance
 
-Figures from the full `signoff run` of the clean-clone CI run (`.ci/run`) of revision ca97e3b. Bold
-figures miss their limit and stand in `signoff/pending`. Where a row takes 5 mismatch samples, the
-least and the greatest of them are given.
+Figures from the full `signoff run` of the clean-clone CI run (`.ci/run`) of revision 1078647. Bold
+figures miss their limit, are marked failing and stand in `signoff/pending`. Where a row takes 5
+mismatch samples, the least and the greatest of them are given.
 
 | parameter | condition | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | 0.90 / 0.66 | 0.66 / 0.66 | 0.75 / 0.66 | 0.91 / 0.78 | extracted int1 |
-| Model against transistors (% of FS) | mean code at x = -0.5 / +0.5 | <= 1.0 | 0.24 / 0.01 | 0.04 / 0.03 | 0.05 / 0.18 | 0.45 / 0.09 | model and extracted int1 |
-| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.14 | | | | extracted int1 |
-| int1 settling (ns) | 0.6 V step, to within 0.2% of its settled value, from the rise of p2d, int2 and summer attached | <= 11 | 10.25 | 9.89 | 9.95 | 9.16 | extracted int1 |
-| Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS, 8 cycles inside (see below) | <= 20 | 8 / 11 | 14 / 8 | 11 / 8 | 9 / 17 | extracted int1 |
+| DC transfer error (% of FS) | x = -0.5 / +0.5, 128 cycles after 16, worst OTA1 offset added | <= 1.5 | 1.18 / 1.05 | 0.94 / 0.86 | 1.05 / 0.96 | 1.34 / 1.24 | extracted int1 |
+| Model against transistors (% of FS) | mean code at x = -0.5 / +0.5 | <= 1.0 | 0.13 / 0.01 | 0.26 / 0.04 | 0.27 / 0.05 | 0.23 / 0.35 | model and extracted int1 |
+| Analog power (mW) | VDDA, references and IBIAS | <= 5 at tt | 2.13 | | | | extracted int1 |
+| int1 settling (ns) | 0.6 V step, to within 0.2% of its settled value, from the rise of p2d, int2 and summer attached | <= 11 | 7.00 | 8.48 | 8.18 | 7.90 | extracted int1 |
+| Overload recovery (cycles) | after 50 cycles at -1.25 / +1.25 FS, 8 cycles inside (see below) | <= 20 | 9 / 11 | 17 / 10 | **21, failing** / 11 | 9 / 9 | extracted int1 |
 | Start-up (cycles) | supply ramp, and 3-cycle reset mid-run | <= 16 | 6 | 5 | 6 | 7 | extracted int1 |
-| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 63.5 / 82.9 | 61.7 / 85.7 | 66.4 / 89.0 | 66.7 / 82.2 | extracted int1 |
-| Phase margin, CM loops (deg) | lowest | >= 45 | 89.2 | 80.4 | 85.9 | 92.4 | extracted int1 |
-| Peak SNDR (dB) | 1 MHz, -20 to -1 dBFS, noise estimate, 5 samples | >= 62 (66 stretch) | 66.5 to 67.6 | 66.1 to 68.2 | 65.5 to 67.3 | 64.6 to 66.5 | model |
-| SFDR (dBc) | -6 dBFS at 331 kHz, DWA on, 5 samples | >= 70 (76 stretch) | 71.6 to 76.4 | 72.5 to 79.4 | 75.6 to 77.3 | 70.9 to 76.9 | model |
-| Model's settling against the transistors' (ns) | settle step, model from its own block runs | <= 0.5 | 0.12 | 0.02 | 0.06 | **0.79** | model and extracted int1 |
-| Model's next-cycle x1 against the transistors', rms (mV) | dc, x = -0.5 / +0.5, 128 cycles | <= 1.2 | 0.68 / 0.30 | 0.51 / 0.39 | 0.53 / 0.56 | 1.03 / 0.59 | model and extracted int1 |
-| Selection margin to p2d (ns) | least over dc, overload and startup | >= 0 | 2.12 | 1.57 | 2.02 | 2.18 | extracted int1 |
-| 1 - a, int1 / int2 | leak, ota_char | <= 0.054 | 0.013 / 0.019 | 0.011 / 0.018 | 0.015 / 0.023 | 0.015 / 0.022 | extracted int1 |
-| int2's loop leak 1 - a2 | dc, fitted once a cycle | <= 0.054 | 0.018 | 0.017 | 0.023 | 0.022 | extracted int1 |
-| int2's lowest summing node against VCMI (V) | dc | >= -0.3 | -0.292 | -0.216 | -0.211 | -0.287 | extracted int1 |
+| Phase margin int1 / int2 (deg) | lower of both phases | >= 45 | 70.3 / 83.0 | 68.9 / 85.9 | 73.1 / 89.2 | 72.8 / 82.3 | extracted int1 |
+| Phase margin, CM loops (deg) | lowest | >= 45 | 87.9 | 79.2 | 84.6 | 91.6 | extracted int1 |
+| Peak SNDR (dB) | 1 MHz, -20 to -1 dBFS, noise estimate, 5 samples | >= 62 (66 stretch) | 66.5 to 67.8 | 66.7 to 68.8 | 66.2 to 67.4 | 65.3 to 67.0 | model |
+| SFDR (dBc) | -6 dBFS at 331 kHz, DWA on, 5 samples | >= 70 (76 stretch) | 70.1 to 78.8 | 73.3 to 78.6 | 71.6 to 77.3 | **69.6, failing** to 77.5 | model |
+| Least SFDR over 20 seeds (dBc) | as SFDR, comparator thresholds and DAC units of seeds 1 to 20 | >= 70 | | | 70.07 | **67.42, failing** | model |
+| Model's settling against the transistors' (ns) | settle step, model from its own block runs | <= 0.5 | 0.26 | **1.72, failing** | 0.49 | 0.48 | model and extracted int1 |
+| Model's next-cycle x1 against the transistors', rms (mV) | dc, x = -0.5 / +0.5, 128 cycles | <= 1.2 | 0.67 / 0.35 | 0.67 / 0.79 | 0.61 / 0.56 | 1.11 / 0.58 | model and extracted int1 |
+| Selection margin to p2d (ns) | least over dc, overload and startup | >= 0 | 2.08 | 1.41 | 2.11 | 2.02 | extracted int1 |
+| 1 - a, int1 / int2 | leak, ota_char | <= 0.054 | 0.013 / 0.019 | 0.012 / 0.018 | 0.016 / 0.023 | 0.016 / 0.022 | extracted int1 |
+| int2's loop leak 1 - a2 | dc, fitted once a cycle | <= 0.054 | 0.019 | 0.018 | 0.024 | 0.022 | extracted int1 |
+| int2's lowest summing node against VCMI (V) | dc | >= -0.3 | -0.275 | -0.213 | -0.207 | -0.280 | extracted int1 |
 | Bootstrap turn-off charge (fC) | worst of 0.45, 0.9, 1.35 V | <= 30 | 19.2 | 13.1 | 17.2 | 25.0 | schematic |
-| OTA1 offset, input-referred (% of FS) | worst of 10 seeds | <= 1.0 | 0.46 | 0.40 | 0.45 | 0.48 | schematic |
-| Comparator offset sigma (LSB) | 10 seeds of all seven | <= 0.1 | 0.0986 | | | | schematic |
+| OTA1 offset, input-referred (% of FS) | worst of 10 seeds | <= 1.0 | 0.57 | 0.48 | 0.55 | 0.60 | schematic |
+| Comparator offset sigma (LSB) | 10 seeds of all seven | <= 0.1 | 0.0987 | | | | schematic |
 | Bootstrapped switch (kohm) | 0.45 to 1.35 V | <= 2 | | 0.44 | | | schematic |
-| Switch headroom, signal / fixed nodes (V) | over the rule | >= 0 | | **-0.252** / 0.073 | | | schematic |
+| Switch headroom, signal / fixed nodes (V) | over the rule | >= 0 | | **-0.252, failing** / 0.073 | | | schematic |
 
 Overload recovery is the first cycle after the overload from which both states stay inside their
 windows (their largest state over one period of a -2 dBFS tone) for 8 consecutive cycles, judged at
 zero input over the 32 cycles after the overload. The model agreement is the difference of the two
 mean codes. The cycle-by-cycle comparison replays each cycle of the dc run in the model, from the
 transistors' sampled x1 and x2, the input and D, and compares the model's states at the next cycle with
-the transistors'. SFDR meets its limit in all 20 samples, with 70.9 dBc in the worst (ff_hot sample 1),
-and the comparators' random offsets still set it (see the model section). The settling curve is drawn by `tools/plot_curves.py --settle-run` from the
-tt settle run of the CI of 92d68da, where it took 10.26 ns.
+the transistors'. SFDR misses 70 dBc: 69.64 dBc at ff_hot sample 1, and 67.42 dBc at worst over 20
+seeds of comparator thresholds and DAC units. Both rows stand in `signoff/pending`; the comparators'
+random offsets set them (see the model section). The settling curve is drawn by
+`tools/plot_curves.py --settle-run` from the tt settle run of `signoff/flats.toml` in the same CI run,
+where it took 7.00 ns.
 
 ![First integrator settling at tt, extracted](plots/settle_tt.png)
 
@@ -122,31 +125,33 @@ sample's seed, and ngspice draws mismatch in the order in which a deck holds its
 thresholds, the DAC units and the OTAs of one sample are independent draws of the kit's mismatch rather
 than the parts of one circuit.
 
-Block figures of mismatch sample 1 at each corner, as the `model` bench printed them in the CI run of
-revision ca97e3b. The OTA figures are those of the integrating phase; a negative zero lies in the
+Block figures of mismatch sample 1 at each corner, as the `model` bench printed them in the clean-clone
+CI run of revision 1078647. The OTA figures are those of the integrating phase; a negative zero lies in the
 right half-plane.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| OTA1 A0 / pole1 (MHz) / pole2 (MHz) / zero (MHz) | 94.1 / 5.04 / 232 / -974 | 104.0 / 5.00 / 254 / -968 | 77.0 / 4.48 / 200 / -827 | 78.6 / 5.27 / 214 / -849 |
-| OTA1 unity crossing into its load (MHz) | 303 | 338 | 234 | 271 |
-| OTA1 slope (V/us) | 172 | 181 | 143 | 144 |
-| Cpi1 / Cps1 (fF) | 669 / 73.0 | 687 / 74.4 | 649 / 74.4 | 660 / 72.6 |
-| OTA2 A0 / pole1 (MHz) / pole2 (MHz) / zero (MHz) | 53.6 / 9.62 / 1191 / -5421 | 57.8 / 9.01 / 1459 / -3970 | 45.0 / 8.40 / 1148 / -3634 | 46.1 / 10.60 / 1055 / -4854 |
-| OTA2 slope (V/us) | 403 | 288 | 290 | 390 |
-| reference at the DAC plates (V) | 0.5972 | 0.5977 | 0.5973 | 0.5969 |
-| input noise in band (uV rms, estimate) | 65.4 | 53.2 | 73.6 | 83.3 |
-| peak SNDR (dB) / SFDR at -6 dBFS (dBc) | 66.9 / 71.6 | 67.2 / 72.5 | 67.2 / 75.9 | 66.0 / 70.9 |
+| OTA1 A0 / pole1 (MHz) / pole2 (MHz) / zero (MHz) | 85.9 / 5.90 / 347 / -1267 | 96.5 / 5.77 / 379 / -1261 | 70.4 / 5.23 / 294 / -1052 | 69.6 / 6.31 / 314 / -1084 |
+| OTA1 unity crossing into its load (MHz) | 364 | 408 | 278 | 321 |
+| OTA1 slope (V/us) | 189 | 180 | 153 | 157 |
+| Cpi1 / Cps1 (fF) | 665 / 69.9 | 681 / 71.3 | 645 / 71.2 | 657 / 69.5 |
+| OTA2 A0 / pole1 (MHz) / pole2 (MHz) / zero (MHz) | 53.6 / 9.62 / 1191 / -5428 | 57.8 / 9.00 / 1457 / -3974 | 45.0 / 8.40 / 1149 / -3628 | 46.1 / 10.59 / 1054 / -4855 |
+| OTA2 slope (V/us) | 374 | 267 | 260 | 357 |
+| reference at the DAC plates (V) | 0.5971 | 0.5974 | 0.5975 | 0.5968 |
+| input noise in band (uV rms, estimate) | 64.6 | 52.3 | 72.8 | 82.9 |
+| peak SNDR (dB) / SFDR at -6 dBFS (dBc) | 67.1 / 70.1 | 67.6 / 73.3 | 66.4 / 71.6 | 66.8 / **69.6, failing** |
 
 The slope is the largest rate of x1 and x2 in the characterisation's steps, which settle linearly, so
 it is a lower bound of the slew rate and the model's slewing is pessimistic. The noise estimate exceeds
 the plan's 70 uV at 125 C, mostly through OTA1's NMOS loads and mirrors.
 
-With mismatch, the comparator offsets move the thresholds by up to 0.22 LSB in these samples, and the
-second-order NTF suppresses the resulting harmonics by only 39 dB at 662 kHz and 32 dB at 993 kHz. With
-the thresholds of ff_hot sample 4 set ideal, its SFDR rises from 67.8 to 77.4 dBc.
+With mismatch, the comparator offsets move each threshold from its nominal place by up to 0.26 LSB
+(0.091 LSB rms over the 140 thresholds of seeds 1 to 20 at ff_hot, `sfdr_spread` in the same run), and
+the second-order NTF suppresses the resulting harmonics by only 39 dB at 662 kHz and 32 dB at 993 kHz.
 
-Long records of the model at ff_hot (`make model-records CORNER=ff_hot`, doc/model_records_ff_hot.md):
+Long records of the model at ff_hot (`make model-records CORNER=ff_hot`, doc/model_records_ff_hot.md),
+made on revision e25a4b0 by the former model, which followed the integrating phase alone, and with
+OTA1's former 1 um mirrors; they are not yet redrawn for today's model and circuit:
 
 ![Output spectrum at -6 dBFS, ff_hot](plots/spectrum_ff_hot.png)
 
@@ -163,7 +168,7 @@ cycles of a tone that grows from -40 to +1 dBFS, and checks every cycle. The sto
 (ff_n40C_1v95) Liberty corners with a 5% derate. The set_max_delay from t to sel is the time from the
 comparators' decision at ss_cold (1.26 ns after p1 falls) to the earliest rise of p2d over the corners
 and crossings (3.45 ns, ff_hot). Figures of the flow and of the testbenches
-in the CI run of 7219de3:
+in the clean-clone CI run of 1078647:
 
 | row | limit | figure |
 |---|---|---|
@@ -177,7 +182,7 @@ The whole-modulator benches take the routed delays of the logic at the Liberty c
 corner (tt_025C_1v80, ss_n40C_1v60, ss_100C_1v60, ff_100C_1v95), from `spice/flats_dwa_bridges.spice`,
 which `make flow-bridges` writes. The routed t to sel delay is 0.72 ns at tt and 1.43 ns at
 ss_n40C_1v60, without the derate. Every whole-modulator bench prints the least time from the last
-selection edge to the rise of p2d (least over dc, overload and startup in the CI run of 7219de3: 2.12 ns at tt and 1.57 ns at ss_cold).
+selection edge to the rise of p2d (least over dc, overload and startup in the clean-clone CI run of 1078647: 2.08 ns at tt and 1.41 ns at ss_cold).
 
 ## Blocks
 

@@ -158,9 +158,9 @@ and parts that are not built yet, are listed in `signoff/pending`, which CI prin
 ## Simulation cost
 
 The whole modulator holds about 700 transistors of the kit and the DWA logic through d_cosim. Its decks
-run KLU with a 0.2 ns maximum step. Side by side on one machine, dc's own deck at tt costs about 1.2 CPU-s
-a cycle on the schematic and 1.5 s with the extracted int1, and eight such decks at once cost about 1.2
-times more each than one alone.
+run KLU with a 0.2 ns maximum step. In the CI run below, dc's whole-modulator deck at tt (extracted
+int1, 144 cycles) took 717 s, about 5.0 s a cycle, while the other benches' runs shared the 8 cores. The extracted first
+integrator makes a cycle about 1.5 times as dear as the schematic (design notes, "Simulation speed").
 
 The clean-clone run of `.ci/run` of revision 1078647 took 89.7 minutes of wall time on 8 cores and 467
 CPU-minutes (user and system time of `/usr/bin/time -v`), with the unit tests (1.3 minutes), both
@@ -186,11 +186,10 @@ run is one thread, so its wall time is its CPU time), were:
 | flow, dwa, headroom, bootstrap_turnoff, switch, dac_units | 9 | 4.2 |
 | rows in all | 78 | 439.9 |
 
-The clean-clone run of ca97e3b, on the former circuit, gave 80.3 CPU-minutes for dc and 39.3 for
-overload with the same cycles; the machine's speed moves with its host's load, and the two runs were not
-made side by side, so these tables do not tell how much of that difference is the circuit's. The model's block characterisation costs
-about 110 CPU-seconds a run (integrators 57, quantizer 47, input switch 4 and phases 3 at tt, measured
-on ca97e3b).
+In the same run, the model's block characterisation took about 186 s of the run of tt sample 1
+(integrators 90, quantizer 87, input switch 5 and phases 4, from its files' times) and its seven
+records 9 s. The machine's speed moves with its host's load, so costs compare only side by side in one
+run.
 
 ## Repository
 

@@ -769,6 +769,10 @@ ss_cold corner. The run gave (first integrator extracted, the rest schematic, la
   1 - a1 moves from 0.014923 to 0.01489). Caps of 50 ps and 0.1 ns moved the settling time by
   0.045 ns, over its 0.02 ns resolution.
 
+- sfdr_spread, the longest project bench, was once listed first in `signoff/flats.toml` so that its two
+  runs would start first. signoff does not start benches in the file's order, so the listing gained
+  nothing; the bench stands among the project benches again, without that claim.
+
 - With XSPICE devices in the deck, ngspice cuts the transient tolerance trtol from 7 to 1, and the
   whole modulator took about 7.8 s a cycle. `xtrtol=7` restores the usual value and halved the cost.
 - A print step of 0.1 ns also caps the time step at 0.1 ns. The whole-modulator decks use 1 ns.
